@@ -10,12 +10,12 @@ C {ipin.sym} -1100 -620 0 0 {name=p3 lab=sample}
 C {iopin.sym} -1100 -580 0 0 {name=p4 lab=vdda}
 C {iopin.sym} -1100 -540 0 0 {name=p5 lab=vssa}
 T {CLOCK} -700 -800 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8.sym} -700 -650 0 0 {name=M1 L=0.15 W=1.68 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} -700 -650 0 0 {name=M1 L=0.25 W=2.8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -680 -620 0 1 {name=l6 sig_type=std_logic lab=sample_b}
 C {lab_pin.sym} -720 -650 0 0 {name=l7 sig_type=std_logic lab=sample}
 C {lab_pin.sym} -680 -680 0 1 {name=l8 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} -680 -650 0 1 {name=l9 sig_type=std_logic lab=vdda}
-T {wide, so sample_b rises fast and the track ends sharply} -590 -660 0 0 0.2 0.2 {}
+T {0.25 long, so a vddd high 0.36 V below vdda turns it off, and wide, so sample_b rises fast and the track ends sharply} -590 -660 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -700 -500 0 0 {name=M2 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -680 -530 0 1 {name=l10 sig_type=std_logic lab=sample_b}
 C {lab_pin.sym} -720 -500 0 0 {name=l11 sig_type=std_logic lab=sample}

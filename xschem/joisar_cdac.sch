@@ -88,12 +88,12 @@ C {lab_pin.sym} -420 -550 0 0 {name=l56 sig_type=std_logic lab=on_refn3}
 C {lab_pin.sym} -380 -520 0 1 {name=l57 sig_type=std_logic lab=bottom3}
 C {lab_pin.sym} -380 -550 0 1 {name=l58 sig_type=std_logic lab=vssa}
 T {as the vrefp switch} -290 -560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} -400 -350 0 0 {name=M4 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} -400 -350 0 0 {name=M4 L=0.25 W=1.4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -380 -320 0 1 {name=l59 sig_type=std_logic lab=up3_b}
 C {lab_pin.sym} -420 -350 0 0 {name=l60 sig_type=std_logic lab=up3}
 C {lab_pin.sym} -380 -380 0 1 {name=l61 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} -380 -350 0 1 {name=l62 sig_type=std_logic lab=vdda}
-T {on in power-down} -290 -360 0 0 0.2 0.2 {}
+T {on in power-down; L=0.25 stays off under a vddd high, W=1.4 keeps the edge} -290 -360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -400 -220 0 0 {name=M5 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -380 -250 0 1 {name=l63 sig_type=std_logic lab=up3_b}
 C {lab_pin.sym} -420 -220 0 0 {name=l64 sig_type=std_logic lab=up3}
@@ -112,12 +112,12 @@ C {lab_pin.sym} -420 60 0 0 {name=l72 sig_type=std_logic lab=up3_b}
 C {lab_pin.sym} -380 90 0 1 {name=l73 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} -380 60 0 1 {name=l74 sig_type=std_logic lab=vssa}
 T {minimum, drives one gate} -290 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} -400 250 0 0 {name=M8 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} -400 250 0 0 {name=M8 L=0.25 W=1.4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -380 280 0 1 {name=l75 sig_type=std_logic lab=dn3_b}
 C {lab_pin.sym} -420 250 0 0 {name=l76 sig_type=std_logic lab=dn3}
 C {lab_pin.sym} -380 220 0 1 {name=l77 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} -380 250 0 1 {name=l78 sig_type=std_logic lab=vdda}
-T {on in power-down} -290 240 0 0 0.2 0.2 {}
+T {on in power-down; L=0.25 stays off under a vddd high, W=1.4 keeps the edge} -290 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -400 380 0 0 {name=M9 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -380 350 0 1 {name=l79 sig_type=std_logic lab=dn3_b}
 C {lab_pin.sym} -420 380 0 0 {name=l80 sig_type=std_logic lab=dn3}
@@ -137,13 +137,13 @@ C {lab_pin.sym} -380 690 0 1 {name=l89 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} -380 660 0 1 {name=l90 sig_type=std_logic lab=vssa}
 T {minimum, drives one gate} -290 650 0 0 0.2 0.2 {}
 T {NOR, holds the group on vcm while neither input is high} -440 800 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} -400 900 0 0 {name=M12 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} -400 900 0 0 {name=M12 L=0.25 W=1.4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -380 930 0 1 {name=l91 sig_type=std_logic lab=stack3}
 C {lab_pin.sym} -420 900 0 0 {name=l92 sig_type=std_logic lab=up3}
 C {lab_pin.sym} -380 870 0 1 {name=l93 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} -380 900 0 1 {name=l94 sig_type=std_logic lab=vdda}
-T {on in power-down, doubled for the series pair} -290 890 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} -400 1050 0 0 {name=M13 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {on in power-down, doubled for the series pair, 0.25 long as the inverters} -290 890 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} -400 1050 0 0 {name=M13 L=0.25 W=1.4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -380 1080 0 1 {name=l95 sig_type=std_logic lab=on_cm3}
 C {lab_pin.sym} -420 1050 0 0 {name=l96 sig_type=std_logic lab=dn3}
 C {lab_pin.sym} -380 1020 0 1 {name=l97 sig_type=std_logic lab=stack3}
@@ -180,12 +180,12 @@ C {lab_pin.sym} 580 -550 0 0 {name=l116 sig_type=std_logic lab=on_refn2}
 C {lab_pin.sym} 620 -520 0 1 {name=l117 sig_type=std_logic lab=bottom2}
 C {lab_pin.sym} 620 -550 0 1 {name=l118 sig_type=std_logic lab=vssa}
 T {as the vrefp switch} 710 -560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 -350 0 0 {name=M19 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 600 -350 0 0 {name=M19 L=0.25 W=1.4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 -320 0 1 {name=l119 sig_type=std_logic lab=up2_b}
 C {lab_pin.sym} 580 -350 0 0 {name=l120 sig_type=std_logic lab=up2}
 C {lab_pin.sym} 620 -380 0 1 {name=l121 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 620 -350 0 1 {name=l122 sig_type=std_logic lab=vdda}
-T {on in power-down} 710 -360 0 0 0.2 0.2 {}
+T {on in power-down; L=0.25 stays off under a vddd high, W=1.4 keeps the edge} 710 -360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 -220 0 0 {name=M20 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 -250 0 1 {name=l123 sig_type=std_logic lab=up2_b}
 C {lab_pin.sym} 580 -220 0 0 {name=l124 sig_type=std_logic lab=up2}
@@ -204,12 +204,12 @@ C {lab_pin.sym} 580 60 0 0 {name=l132 sig_type=std_logic lab=up2_b}
 C {lab_pin.sym} 620 90 0 1 {name=l133 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} 620 60 0 1 {name=l134 sig_type=std_logic lab=vssa}
 T {minimum, drives one gate} 710 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 250 0 0 {name=M23 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 600 250 0 0 {name=M23 L=0.25 W=1.4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 280 0 1 {name=l135 sig_type=std_logic lab=dn2_b}
 C {lab_pin.sym} 580 250 0 0 {name=l136 sig_type=std_logic lab=dn2}
 C {lab_pin.sym} 620 220 0 1 {name=l137 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 620 250 0 1 {name=l138 sig_type=std_logic lab=vdda}
-T {on in power-down} 710 240 0 0 0.2 0.2 {}
+T {on in power-down; L=0.25 stays off under a vddd high, W=1.4 keeps the edge} 710 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 380 0 0 {name=M24 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 350 0 1 {name=l139 sig_type=std_logic lab=dn2_b}
 C {lab_pin.sym} 580 380 0 0 {name=l140 sig_type=std_logic lab=dn2}
@@ -229,13 +229,13 @@ C {lab_pin.sym} 620 690 0 1 {name=l149 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} 620 660 0 1 {name=l150 sig_type=std_logic lab=vssa}
 T {minimum, drives one gate} 710 650 0 0 0.2 0.2 {}
 T {NOR, holds the group on vcm while neither input is high} 560 800 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 900 0 0 {name=M27 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 600 900 0 0 {name=M27 L=0.25 W=1.4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 930 0 1 {name=l151 sig_type=std_logic lab=stack2}
 C {lab_pin.sym} 580 900 0 0 {name=l152 sig_type=std_logic lab=up2}
 C {lab_pin.sym} 620 870 0 1 {name=l153 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 620 900 0 1 {name=l154 sig_type=std_logic lab=vdda}
-T {on in power-down, doubled for the series pair} 710 890 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 1050 0 0 {name=M28 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {on in power-down, doubled for the series pair, 0.25 long as the inverters} 710 890 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 1050 0 0 {name=M28 L=0.25 W=1.4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 1080 0 1 {name=l155 sig_type=std_logic lab=on_cm2}
 C {lab_pin.sym} 580 1050 0 0 {name=l156 sig_type=std_logic lab=dn2}
 C {lab_pin.sym} 620 1020 0 1 {name=l157 sig_type=std_logic lab=stack2}
@@ -272,12 +272,12 @@ C {lab_pin.sym} 1580 -550 0 0 {name=l176 sig_type=std_logic lab=on_refn1}
 C {lab_pin.sym} 1620 -520 0 1 {name=l177 sig_type=std_logic lab=bottom1}
 C {lab_pin.sym} 1620 -550 0 1 {name=l178 sig_type=std_logic lab=vssa}
 T {as the vrefp switch} 1710 -560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 -350 0 0 {name=M34 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 -350 0 0 {name=M34 L=0.25 W=1.4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 -320 0 1 {name=l179 sig_type=std_logic lab=up1_b}
 C {lab_pin.sym} 1580 -350 0 0 {name=l180 sig_type=std_logic lab=up1}
 C {lab_pin.sym} 1620 -380 0 1 {name=l181 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 1620 -350 0 1 {name=l182 sig_type=std_logic lab=vdda}
-T {on in power-down} 1710 -360 0 0 0.2 0.2 {}
+T {on in power-down; L=0.25 stays off under a vddd high, W=1.4 keeps the edge} 1710 -360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 -220 0 0 {name=M35 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 -250 0 1 {name=l183 sig_type=std_logic lab=up1_b}
 C {lab_pin.sym} 1580 -220 0 0 {name=l184 sig_type=std_logic lab=up1}
@@ -296,12 +296,12 @@ C {lab_pin.sym} 1580 60 0 0 {name=l192 sig_type=std_logic lab=up1_b}
 C {lab_pin.sym} 1620 90 0 1 {name=l193 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} 1620 60 0 1 {name=l194 sig_type=std_logic lab=vssa}
 T {minimum, drives one gate} 1710 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 250 0 0 {name=M38 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 250 0 0 {name=M38 L=0.25 W=1.4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 280 0 1 {name=l195 sig_type=std_logic lab=dn1_b}
 C {lab_pin.sym} 1580 250 0 0 {name=l196 sig_type=std_logic lab=dn1}
 C {lab_pin.sym} 1620 220 0 1 {name=l197 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 1620 250 0 1 {name=l198 sig_type=std_logic lab=vdda}
-T {on in power-down} 1710 240 0 0 0.2 0.2 {}
+T {on in power-down; L=0.25 stays off under a vddd high, W=1.4 keeps the edge} 1710 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 380 0 0 {name=M39 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 350 0 1 {name=l199 sig_type=std_logic lab=dn1_b}
 C {lab_pin.sym} 1580 380 0 0 {name=l200 sig_type=std_logic lab=dn1}
@@ -321,13 +321,13 @@ C {lab_pin.sym} 1620 690 0 1 {name=l209 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} 1620 660 0 1 {name=l210 sig_type=std_logic lab=vssa}
 T {minimum, drives one gate} 1710 650 0 0 0.2 0.2 {}
 T {NOR, holds the group on vcm while neither input is high} 1560 800 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 900 0 0 {name=M42 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 900 0 0 {name=M42 L=0.25 W=1.4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 930 0 1 {name=l211 sig_type=std_logic lab=stack1}
 C {lab_pin.sym} 1580 900 0 0 {name=l212 sig_type=std_logic lab=up1}
 C {lab_pin.sym} 1620 870 0 1 {name=l213 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 1620 900 0 1 {name=l214 sig_type=std_logic lab=vdda}
-T {on in power-down, doubled for the series pair} 1710 890 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 1050 0 0 {name=M43 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {on in power-down, doubled for the series pair, 0.25 long as the inverters} 1710 890 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 1050 0 0 {name=M43 L=0.25 W=1.4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 1080 0 1 {name=l215 sig_type=std_logic lab=on_cm1}
 C {lab_pin.sym} 1580 1050 0 0 {name=l216 sig_type=std_logic lab=dn1}
 C {lab_pin.sym} 1620 1020 0 1 {name=l217 sig_type=std_logic lab=stack1}
@@ -364,12 +364,12 @@ C {lab_pin.sym} 2580 -550 0 0 {name=l236 sig_type=std_logic lab=on_refn0}
 C {lab_pin.sym} 2620 -520 0 1 {name=l237 sig_type=std_logic lab=bottom0}
 C {lab_pin.sym} 2620 -550 0 1 {name=l238 sig_type=std_logic lab=vssa}
 T {as the vrefp switch} 2710 -560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2600 -350 0 0 {name=M49 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2600 -350 0 0 {name=M49 L=0.25 W=1.4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2620 -320 0 1 {name=l239 sig_type=std_logic lab=up0_b}
 C {lab_pin.sym} 2580 -350 0 0 {name=l240 sig_type=std_logic lab=up0}
 C {lab_pin.sym} 2620 -380 0 1 {name=l241 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 2620 -350 0 1 {name=l242 sig_type=std_logic lab=vdda}
-T {on in power-down} 2710 -360 0 0 0.2 0.2 {}
+T {on in power-down; L=0.25 stays off under a vddd high, W=1.4 keeps the edge} 2710 -360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2600 -220 0 0 {name=M50 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2620 -250 0 1 {name=l243 sig_type=std_logic lab=up0_b}
 C {lab_pin.sym} 2580 -220 0 0 {name=l244 sig_type=std_logic lab=up0}
@@ -388,12 +388,12 @@ C {lab_pin.sym} 2580 60 0 0 {name=l252 sig_type=std_logic lab=up0_b}
 C {lab_pin.sym} 2620 90 0 1 {name=l253 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} 2620 60 0 1 {name=l254 sig_type=std_logic lab=vssa}
 T {minimum, drives one gate} 2710 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2600 250 0 0 {name=M53 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2600 250 0 0 {name=M53 L=0.25 W=1.4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2620 280 0 1 {name=l255 sig_type=std_logic lab=dn0_b}
 C {lab_pin.sym} 2580 250 0 0 {name=l256 sig_type=std_logic lab=dn0}
 C {lab_pin.sym} 2620 220 0 1 {name=l257 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 2620 250 0 1 {name=l258 sig_type=std_logic lab=vdda}
-T {on in power-down} 2710 240 0 0 0.2 0.2 {}
+T {on in power-down; L=0.25 stays off under a vddd high, W=1.4 keeps the edge} 2710 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2600 380 0 0 {name=M54 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2620 350 0 1 {name=l259 sig_type=std_logic lab=dn0_b}
 C {lab_pin.sym} 2580 380 0 0 {name=l260 sig_type=std_logic lab=dn0}
@@ -413,13 +413,13 @@ C {lab_pin.sym} 2620 690 0 1 {name=l269 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} 2620 660 0 1 {name=l270 sig_type=std_logic lab=vssa}
 T {minimum, drives one gate} 2710 650 0 0 0.2 0.2 {}
 T {NOR, holds the group on vcm while neither input is high} 2560 800 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2600 900 0 0 {name=M57 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2600 900 0 0 {name=M57 L=0.25 W=1.4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2620 930 0 1 {name=l271 sig_type=std_logic lab=stack0}
 C {lab_pin.sym} 2580 900 0 0 {name=l272 sig_type=std_logic lab=up0}
 C {lab_pin.sym} 2620 870 0 1 {name=l273 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 2620 900 0 1 {name=l274 sig_type=std_logic lab=vdda}
-T {on in power-down, doubled for the series pair} 2710 890 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2600 1050 0 0 {name=M58 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {on in power-down, doubled for the series pair, 0.25 long as the inverters} 2710 890 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2600 1050 0 0 {name=M58 L=0.25 W=1.4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2620 1080 0 1 {name=l275 sig_type=std_logic lab=on_cm0}
 C {lab_pin.sym} 2580 1050 0 0 {name=l276 sig_type=std_logic lab=dn0}
 C {lab_pin.sym} 2620 1020 0 1 {name=l277 sig_type=std_logic lab=stack0}
