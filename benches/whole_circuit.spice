@@ -1,7 +1,7 @@
 * joisar whole-circuit fixture: supplies, references, clock, core and logic
 
 * Vr puts one LSB at 8 mV for the mean of the ss_cold and ff_hot DAC gains.
-.param vddd=1.8 vr=0.1323 vref_cm=0.4
+.param vr=0.1323 vref_cm=0.4
 .include ../spice/joisar_core.spice
 .include sar_cosim.spice
 
@@ -9,6 +9,7 @@
 * One ammeter a block rail; vdda is the sum.
 vvdda vdda 0 {vdd}
 vvssa vssa 0 0
+vvddd vddd 0 {vddd}
 vsense_switch vdda vdda_switch 0
 vsense_dac vdda vdda_dac 0
 vsense_comparator vdda vdda_comparator 0
@@ -31,7 +32,7 @@ xcore vinp vinn vrefp vrefn pd sample comp_clk up3 up2 up1 up0 dn3 dn2 dn1 dn0
 + comp_p comp_n trim_p3 trim_p2 trim_p1 trim_p0 trim_n3 trim_n2 trim_n1 trim_n0
 + vdda_switch vdda_dac vdda_comparator vdda_cmgen vssa joisar_core
 xlogic clk pd start comp_p comp_n sample comp_clk up3 up2 up1 up0 dn3 dn2 dn1 dn0
-+ data4 data3 data2 data1 data0 valid joisar_sar_cosim
++ data4 data3 data2 data1 data0 valid vddd vssa joisar_sar_cosim
 
 * TRIM CODES
 * Bits 2 to 0 stay low here; each deck drives bit 3 of both codes.
