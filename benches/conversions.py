@@ -126,17 +126,25 @@ def top_plates(table, when):
 def convert_figures(table, vdd):
     records = conversions(table, vdd)
     plain = [one for one in records if one["trim_p"] == 0 and one["trim_n"] == 0]
+    if not plain:
+        raise WaveError("every conversion in the run is trimmed")
     figures = {"conversions": len(records),
                "codes_exact": sum(one["code"] == one["expected"] for one in plain)}
-    steps, shifts = [], []
+    moves, shifts = [], []
     for one in plain:
         edges = decision_edges(table, vdd, one["sampled"])
         first, first_cm = top_plates(table, edges[0])
         second, _ = top_plates(table, edges[1])
         _, last_cm = top_plates(table, edges[-1])
-        steps.append(abs(second - first) / 8)
+        moves.append(abs(second - first))
         shifts.append(last_cm - first_cm)
-    figures["lsb_mv"] = 1e3 * sum(steps) / len(steps)
+    mean = sum(moves) / len(moves)
+    if not mean > 0:
+        raise WaveError("the 8-unit move leaves the top plates where they were")
+    figures["lsb_mv"] = 1e3 * mean / 8
+    figures["step_spread_pct"] = 100 * (max(moves) - min(moves)) / mean
+    figures["step_smallest_mv"] = 1e3 * min(moves)
+    figures["step_largest_mv"] = 1e3 * max(moves)
     figures["cm_shift_mv"] = 1e3 * max(shifts, key=abs)
     for side in ("p", "n"):
         trimmed = [one for one in records if one[f"trim_{side}"] and not one["trim_n" if side == "p" else "trim_p"]]

@@ -41,12 +41,20 @@ vdn0 dn0 0 pwl(0 0 1900n 0 1900.2n {vdd} 2000n {vdd} 2000.2n 0)
 * CIRCUIT
 xdac top up3 up2 up1 up0 dn3 dn2 dn1 dn0 vrefp vrefn vcm vdda_dac vssa joisar_cdac
 
-* COMPARATOR INPUT LOAD
-xload vssa top vssa vssa sky130_fd_pr__nfet_01v8 W=4 L=0.6 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
+* NEXT STAGE
+* The comparator is held in precharge, as it is in the low half of each
+* clock cycle while the DAC settles, so that no evaluation kicks the top
+* plate inside the window that is measured. Its other input is a second top
+* plate, sampled with the first on an idle DAC half.
+vclock clock 0 0
+xcomparator top top_other clock outp outn vssa vssa vssa vssa vssa vssa vssa vssa vdda vssa joisar_comparator
+xswitch_other vin top_other sample vdda vssa joisar_bootstrap
+xdac_other top_other vssa vssa vssa vssa vssa vssa vssa vssa vrefp vrefn vcm vdda vssa joisar_cdac
 
-* WIRE LOAD ESTIMATE
+* WIRE LOAD ESTIMATES
 * The same 12 fF as on each top plate in joisar_core.
 cwire top vssa 12f
+cwire_other top_other vssa 12f
 
 .control
 save v(top) v(vrefp) v(vrefn) v(xdac.on_refp3) v(xdac.bottom3) i(vdac)
@@ -89,8 +97,13 @@ let half_range = (v(vrefp)[before] - v(vrefn)[before]) / 2
 let dac_gain = (v(top)[after] - v(top)[before]) / (half_range * 8 / 16)
 let parasitic_pct = 100 * (1 - dac_gain)
 
+* the same from the 8-unit move down, where the top plate sits lower
+let before_down = 1599n / step
+let after_down = 1699n / step
+let parasitic_down_pct = 100 * (1 - (v(top)[before_down] - v(top)[after_down]) / (half_range * 8 / 16))
+
 let switch_drive_v = v(xdac.on_refp3)[after] - v(xdac.bottom3)[after]
 let leakage_na = 1e9 * abs(charge[39990] - charge[35000]) / 499n
-print settle_error_mv settle_time_ns dac_gain parasitic_pct switch_drive_v leakage_na
+print settle_error_mv settle_time_ns dac_gain parasitic_pct parasitic_down_pct switch_drive_v leakage_na
 .endc
 .end

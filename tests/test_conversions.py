@@ -27,7 +27,8 @@ def synthetic(codes, inputs_mv, gain=0.95, cm_shifts_mv=None, release=None, trim
         shown = codes[index - 1] if phase < 700 and index > 0 else codes[index]
         bits = [VDD if shown >> bit & 1 else 0.0 for bit in range(5)]
         vin = inputs_mv[index] / 1e3
-        moved = 0.0 if phase < 260 else (64e-3 * gain if vin > 0 else -64e-3 * gain)
+        step = 64e-3 * (gain[index] if isinstance(gain, list) else gain)
+        moved = 0.0 if phase < 260 else (step if vin > 0 else -step)
         cm = 0.9 + (cm_shifts_mv[index] / 1e3 if phase >= 560 else 0.0)
         top_p, top_n = cm + (vin - moved) / 2, cm - (vin - moved) / 2
         pd = VDD if release is not None and t < release else 0.0
@@ -77,6 +78,38 @@ def test_lsb_from_first_move(tmp_path):
     path = write(tmp_path, *synthetic(codes, [centre(code) for code in codes], gain=0.95))
     figures, _ = conversions.convert_figures(conversions.read_table(path), VDD)
     assert figures["lsb_mv"] == pytest.approx(8 * 0.95, rel=1e-3)
+
+
+def test_step_spread_from_known_moves(tmp_path):
+    codes = [0, 31, 14]
+    path = write(tmp_path, *synthetic(codes, [centre(code) for code in codes], gain=[1.0, 0.99, 0.98]))
+    figures, _ = conversions.convert_figures(conversions.read_table(path), VDD)
+    assert figures["step_spread_pct"] == pytest.approx(100 * 1.28 / 63.36, rel=1e-3)
+    assert figures["step_smallest_mv"] == pytest.approx(62.72, abs=1e-3)
+    assert figures["step_largest_mv"] == pytest.approx(64.0, abs=1e-3)
+
+
+@pytest.mark.parametrize("gains", [[1.0, 0.98], [0.98, 1.0]])
+def test_step_spread_ignores_order(tmp_path, gains):
+    codes = [3, 28]
+    path = write(tmp_path, *synthetic(codes, [centre(code) for code in codes], gain=gains))
+    figures, _ = conversions.convert_figures(conversions.read_table(path), VDD)
+    assert figures["step_spread_pct"] == pytest.approx(100 * 1.28 / 63.36, rel=1e-3)
+    assert figures["step_smallest_mv"] == pytest.approx(62.72, abs=1e-3)
+    assert figures["step_largest_mv"] == pytest.approx(64.0, abs=1e-3)
+
+
+def test_still_top_plates_fail(tmp_path):
+    codes = [3, 28]
+    path = write(tmp_path, *synthetic(codes, [centre(code) for code in codes], gain=0.0))
+    assert conversions.main(["convert", str(path), "--vdd", "1.8"]) == 1
+
+
+def test_missing_top_plate_fails(tmp_path):
+    names, rows = synthetic([3, 28], [centre(3), centre(28)])
+    keep = [index for index, name in enumerate(names) if name != "v(xcore.top_n)"]
+    path = write(tmp_path, [names[i] for i in keep], [[row[i] for i in keep] for row in rows])
+    assert conversions.main(["convert", str(path), "--vdd", "1.8"]) == 1
 
 
 @pytest.mark.parametrize("shifts", [[3.0, -5.0], [-5.0, 3.0]])
