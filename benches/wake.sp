@@ -7,10 +7,12 @@ vvinp_source vinp_source 0 0.922
 vvinn_source vinn_source 0 0.878
 
 * START, POWER-DOWN, TRIM
-* The first start is taken 0.45 us after release, the latest phase at which
-* the receiver may ask for its first code, and then once every 10 cycles.
+* The first start is taken on the rising edge start_phase after release,
+* then once every 10 cycles. The default, 0.45 us, is the latest phase at
+* which the receiver may ask for its first code; make wake-phases sweeps it.
+.param start_phase=0.45u
 vpd pd_source 0 pwl(0 {vddd} 1u {vddd} 1.0002u 0)
-vstart start 0 pulse(0 {vddd} 1355n 0.2n 0.2n 99.8n 1u)
+vstart start 0 pulse(0 {vddd} {1u + start_phase - 95n} 0.2n 0.2n 99.8n 1u)
 vtrim_p3 trim_p3 0 0
 vtrim_n3 trim_n3 0 0
 
