@@ -8,8 +8,9 @@ CELLS := joisar_bootstrap joisar_cdac joisar_comparator joisar_cmgen
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 LOGIC := build/sim/joisar_sar.vvp
 CONFIG := signoff/joisar.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all views netlists logic convert test unit signoff plots clean
+.PHONY: all views netlists logic convert wake-phases test unit signoff plots clean
 
 all: views convert
 
@@ -31,16 +32,44 @@ $(LOGIC): rtl/joisar_sar.sv
 	@mkdir -p build/sim
 	iverilog -g2012 -Wall -o $@ $<
 
+# LAYOUT
+.PHONY: layout layout-plot
+views: layout
+layout: build/layout/joisar_comparator.gds
+
+build/layout/joisar_comparator.gds: layout/joisar_comparator.tcl
+	@mkdir -p build/layout
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc $< \
+	  > build/layout/joisar_comparator.log 2>&1 </dev/null
+	@test -s $@ || { cat build/layout/joisar_comparator.log; echo "no $@"; exit 1; }
+
+layout-plot: layout
+	$${PYTHON_EXE:-python3} doc/layout_plot.py build/layout/joisar_comparator.gds doc/comparator_layout.png
+
 # RUNS
 convert: views
 	signoff sim $(CONFIG) convert --corner tt --out build/convert
 	@cat build/convert/spec/convert/tt/post.log
 
+# Wake-up against the phase of the first start after release, at each corner.
+# Outside CI; the datasheet records its table. VCM misses its row at the early
+# phases, so the run's status is kept and its figures are printed after it.
+wake-phases: views
+	@status=0; signoff sim $(CONFIG) wake --corner tt,ss_cold,ff_hot -j 2 \
+	  --at start_phase=0.05u,0.15u,0.25u,0.35u,0.45u --out build/wake_phases \
+	  > build/wake_phases.log 2>&1 || status=$$?; \
+	grep '^wake ' build/wake_phases.log; exit $$status
+
 unit:
 	python3 -m pytest -q tests
 
+# Every configuration runs whole, even after one has failed.
 signoff: views
-	signoff run $(CONFIG)
+	@status=0; for config in $(CONFIGS); do \
+	  echo "== signoff run $$config"; \
+	  signoff run $$config || status=1; \
+	done; exit $$status
 
 test: views unit signoff
 
@@ -50,3 +79,9 @@ plots:
 
 clean:
 	rm -rf build
+
+# CROSSINGS
+# Run once outside CI before the corners are closed. CI never runs it.
+.PHONY: crossings
+crossings: views
+	python3 benches/crossings.py

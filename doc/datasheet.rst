@@ -135,9 +135,52 @@ Power-down and wake-up
 While ``pd`` is high the divider and the buffer bias are cut, VCM is pulled
 to ``vssa``, the sampling switches are off, the comparator is held in
 precharge, and every DAC group sits on VCM. The logic is held in reset and
-``valid`` stays low. Tracking starts on the first rising clock edge after
-``pd`` falls, and the macro is ready for a ``start`` taken 0.45 us after
-release. The first ``valid`` then comes 1.05 us after release.
+``valid`` stays low.
+
+``pd`` clears the logic at once, and its release passes through a two-stage
+synchroniser on rising clock edges. Tracking starts on the first rising edge
+after ``pd`` falls, and ``start`` is taken from the third rising edge on. A
+``start`` on the first or second edge after release is ignored. No
+conversion follows it and no ``valid`` comes, so the receiver loses that
+quench cycle, and its next ``start`` is taken as usual.
+
+The table gives the wake-up time and the VCM error at the first sampling
+edge against the phase of the edge on which the first ``start`` comes. It
+comes from ``make wake-phases``, which runs the ``wake`` deck on the
+schematic with ``pd`` released 50 ns before a rising edge and code 21 at
+the input.
+
+.. list-table::
+   :header-rows: 1
+
+   * - First ``start`` after release (us)
+     - Wake-up, tt / ss_cold / ff_hot (us)
+     - VCM error, tt / ss_cold / ff_hot (mV)
+   * - 0.05 (first edge, ignored)
+     - 1.65 / 1.65 / 1.65
+     - 0.6 / -0.1 / 1.3
+   * - 0.15 (second edge, ignored)
+     - 1.75 / 1.75 / 1.75
+     - 0.6 / -0.1 / 1.3
+   * - 0.25
+     - 0.85 / 0.85 / 0.85
+     - 92.1 / 148.8 / 34.5
+   * - 0.35
+     - 0.95 / 0.95 / 0.95
+     - 7.7 / 49.1 / -5.5
+   * - 0.45
+     - 1.05 / 1.05 / 1.05
+     - -2.4 / 2.8 / 0.5
+
+For an ignored ``start`` the VCM error is read at the sampling edge of the
+conversion that the next ``start`` begins. The first conversion gives the
+settled code from the third edge on at every corner. At the third and
+fourth edges, though, VCM has not settled, and the bottom plates are
+sampled up to 149 mV away from the reference midpoint (ss_cold). The
+comparator then decides that conversion away from the common mode at which
+it was trimmed. From 0.45 us after release VCM is within 3 mV at every
+corner, and this is the phase that the ``wake_up`` row and the project row
+``vcm_at_first_sample`` hold in CI.
 
 Performance
 -----------

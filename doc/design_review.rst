@@ -110,7 +110,9 @@ First review
        get no DRC, LVS or extraction check.
      - breaks the rule for drawn blocks
      - Once drawn, the comparator gets a configuration of kind ``analog``.
-     - Not built yet, listed in ``signoff/pending``.
+     - ``signoff/joisar_comparator.toml``: DRC, LVS, extraction and
+       ``comparator_noise`` on the drawn cell, and the planted layout fault
+       caught by LVS.
 
 Second review
 -------------
@@ -161,3 +163,77 @@ Second review
        14, 17), and each input changes when tracking starts.
      - ``codes``. ``sampling`` prints the tracking error after a
        full-scale step.
+
+Review of the first build
+-------------------------
+
+The first build was reviewed against the plan by reading its netlists and
+waveforms and running short decks. Each case below was repaired before the
+comparator was drawn, or with it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 12 26 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Nothing holds ``vddd`` and ``vdda`` equal. With ``vddd`` at 1.62 V
+       and ``vdda`` at 1.98 V at ff and 85 C, the ``power`` bench gave
+       38.5 uW on ``vdda`` against 14.9 uW with tied supplies, because
+       minimum-length PMOS on ``vdda`` in the bootstrap's ``sample``
+       inverter and the DAC control gates were driven by logic highs
+       0.36 V below their source.
+     - puts ``active_power`` at risk in use
+     - Those PMOS are 0.25 um long and 1.65 times as wide. The datasheet
+       states that the supplies may differ within their range.
+     - ``make crossings`` runs ``power`` and ``pd`` with the supplies split
+       both ways at ff and 85 C, and ``convert`` with them split both ways
+       at ss and -20 C.
+   * - 2
+     - The ``dac`` bench loaded its top plate with an NMOS gate held in
+       strong inversion, while the comparator's input pair sits near
+       threshold in precharge with its tail floating. The 8-unit step on
+       the whole circuit grows by 1.3 to 1.5 % from mid-scale to full
+       scale, and the bench showed none of it.
+     - costs code-centre reserve; the model would miss it
+     - The ``dac`` bench is loaded by the comparator itself, held in
+       precharge, with its other input on a second sampled top plate.
+       ``convert`` prints the spread of the 8-unit step. The input stage is
+       kept: the spread bends the transfer by about 0.3 mV (0.04 LSB) at
+       every corner, far inside the code-centre margin, and holding the
+       tail during precharge would cost static current or a new kick at
+       the sampling edge. The model is to carry the spread.
+     - Project row ``top_plate_step_spread`` (at most 2 %). ``dac`` prints
+       the non-MIM share for the moves up and down.
+   * - 3
+     - A whole-circuit deck stopped with "Timestep too small" at 1.8 us, a
+       falling clock edge, at a 0.05 ns maximum step (tt and ss_cold).
+     - a chip team's own simulation fails
+     - The logic's delays moved from the event domain into the circuit:
+       1 ps bridge and d_cosim delays, and kit inverters on every logic pin
+       of the co-simulation, as the gate netlist will have. The cause is
+       in ``doc/failures.rst``.
+     - Project row ``fine_step_codes``: three conversions at a 0.05 ns
+       maximum step at every corner.
+   * - 4
+     - The plan's port table gave ``vrefp`` and ``vrefn`` at 0.9 V ± Vr/2,
+       while the design centres them near 0.4 V after the second review's
+       case 1.
+     - misleads a user of the plan
+     - The plan now gives 0.4 V ± Vr/2, as the datasheet does.
+     - Datasheet port table.
+   * - 5
+     - The datasheet gave one phase (0.45 us) at which the macro is ready,
+       and did not say what a ``start`` before the reset synchroniser
+       releases does.
+     - a receiver built on the datasheet could lose its first code
+     - The datasheet states that a ``start`` on the first or second edge
+       after release is ignored, and gives wake-up and VCM error against
+       the phase of the first ``start``.
+     - ``make wake-phases``, recorded in the datasheet. The ``wake_up``
+       row and project row ``vcm_at_first_sample`` hold the 0.45 us phase
+       in CI.

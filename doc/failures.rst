@@ -62,3 +62,205 @@ the stored state of the latch loaded those nodes unequally and added about
   previous decision set their load.
 - Fix: two inverters on each side between the second stage and the NOR
   latch, so the latch's load no longer sits on the regenerating nodes.
+
+Open gates in the first drawn comparator
+----------------------------------------
+
+The first extraction of the drawn comparator (``signoff extract`` on its own
+configuration) found 61 NMOS groups against 33 in the schematic and 119 nets
+against 37, because most gate stubs ended beside their gate contacts.
+
+- Cause: the kit's MOS generator centres the bounding box of a device on its
+  origin. With a gate contact on one side only, the gate sits 0.155 um
+  (NMOS) or 0.1775 um (PMOS) off the origin. Two fingers shorter than
+  0.26 um also get their gate contacts on alternate sides, so one finger of
+  M6 and of M3 had no contact facing the gate channel.
+- Fix: every device is placed half the contact overhang off its gate
+  centre, and M6 and M3 are drawn as two single-finger halves, one each side
+  of the axis. The extraction then matched the schematic.
+
+Logic highs below vdda leave DAC drivers and the sampling inverter on
+---------------------------------------------------------------------
+
+With ``vddd`` at 1.62 V and ``vdda`` at 1.98 V,
+``signoff sim build/crossings/joisar_crossings.toml power --corner
+ff_hot_vddd_low`` gave 38.5 uW on ``vdda`` (sampling switches 8.5 uW, DAC
+drivers 16.3 uW).
+
+- Cause: the PMOS of the ``sample`` inverter in the bootstrap and of the
+  DAC control inverters and NOR gates had L = 0.15 um and sit on ``vdda``,
+  while their gates are driven by logic highs from ``vddd``. An operating
+  point of one such device at ff and 85 C gave about 3.5 uA per um with its
+  gate 0.36 V below its source, so it fights the NMOS that holds its output
+  low.
+- Fix: these PMOS have L = 0.25 um, which conducts about 8 nA per um in the
+  same state, and are 1.65 times as wide so their edges keep the same
+  slope. The same run then gave 14.4 uW (switches 0.25 uW, DAC drivers
+  0.42 uW), and the ``power``, ``convert``, ``dac`` and ``sampling`` runs
+  at tt still met their rows.
+
+Trim range short at ss_cold once the comparator was extracted
+--------------------------------------------------------------
+
+``signoff sim signoff/joisar.toml trim --corner ss_cold``, the first run on
+the extracted comparator, gave a smallest bank reach of 11.35 mV over its 20
+samples, against the 12 mV row. The schematic had given 13.7 mV.
+
+- Cause: the drawn Di wiring carries about 14.5 fF on each node, where the
+  schematic had held a 3 fF estimate. The step of a trim unit falls with
+  the total capacitance of its node, to 0.79 mV at ss_cold.
+- Fix: the trim units are 0.3 um long in place of 0.22 um, in the schematic
+  and the layout. The width stays at 0.42 um, so the overlap capacitance
+  that a unit adds in both states does not grow. With the same wiring the
+  ss_cold run gave 16.0 mV and a step of 1.07 to 1.11 mV, and ff_hot a
+  step of 1.64 to 1.68 mV.
+
+Clock and tail coupling gave the drawn comparator a systematic offset
+---------------------------------------------------------------------
+
+With mismatch switched off, the trip-point search of the trim bench on the
+extracted comparator (``signoff extract signoff/joisar_comparator.toml``)
+tripped at -3.95 mV at tt, while 20 mismatch samples of the schematic
+averaged about +0.1 mV.
+
+- Cause: the Di risers stood over the drains of the clock buffer, di_p over
+  ``clkb`` and di_n over ``clki``, which swing in opposite directions at the
+  start of evaluation. The buffer was not mirrored (``clk`` to ``clkb`` on
+  the left, ``clkb`` to ``clki`` on the right), so lp and ln also sat beside
+  different clock nets, and the track order under the input pair put di_p
+  nearer to ``tail`` than di_n.
+- Fix: the clock buffer is drawn in mirrored halves with M20 on the axis,
+  the Di risers stand over M4, M5 and the dummies, and the two Di tracks
+  under the input pair swap levels on the axis, with the ``tail`` track
+  below both. vssa shields lie on both sides of the lp and ln tracks and
+  between the input gate tracks and the Di tracks.
+
+The extracted couplings that differed between the halves, in fF:
+
+=========================  ===========  ===========
+coupling                   before       after
+=========================  ===========  ===========
+di_p, di_n to ``tail``     1.03, 0.64   0.91, 0.90
+di_p, di_n to ``clkb``     0.74, 0.11   0.00, 0.01
+di_p, di_n to ``clki``     0.07, 0.81   0.13, 0.13
+lp, ln to ``clki``         1.67, 0.86   0.94, 0.94
+lp, ln to ``clkb``         0.37, 0.10   0.37, 0.37
+di_p to inn, di_n to inp   0.15, 0.24   0.03, 0.03
+=========================  ===========  ===========
+
+The same search then tripped at +0.05 mV at tt, near +0.04 mV at ss_cold
+and +0.08 mV at ff_hot, and ``signoff run signoff/joisar_comparator.toml``
+passed. The total wiring capacitance on di_p and di_n went from 14.6 and
+14.2 fF to 14.8 and 14.7 fF, and a full trim bank moves the trip point by
+20.3 mV at tt.
+
+Timestep too small at a fine maximum step
+------------------------------------------
+
+A three-conversion copy of the ``convert`` deck, run with ``signoff sim``
+with a 0.05 ns maximum step (``tran 0.05n 3.8u`` or ``tran 0.5n 3.8u 0
+0.05n``), stopped at 1.8 us at tt and at ss_cold with "Timestep too small",
+timestep 6.25e-23. The time is the start of a falling clock edge, in
+tracking, where nothing else moves. The same deck ran through at 0.1 ns.
+
+- Cause: the co-simulated logic tied its events to the simulator's time
+  points. The adc_bridge turns a crossing into an event at the first time
+  point after it, the bridge and d_cosim delays were their 1 ns defaults
+  (a whole number of steps for any round step), and no device sat on the
+  bridged pins, so nothing in the circuit responded to a logic edge. In a
+  quiet stretch every time point then followed from breakpoints and the
+  maximum step alone. From the end of the ``valid`` edge at 1752.275 ns the
+  simulator took 954 steps of 0.05 ns, and rounding left the last one
+  1.0e-19 s short of the clock breakpoint at 1.8 us. ngspice takes a
+  breakpoint as reached only within 100 units in the last place of the
+  time (about 2e-20 s there) or within its minimum step, 1e-11 of the
+  maximum step (5e-22 s), so it stepped 1.0e-19 s. On a step that short
+  the transistor charges differ by rounding noise only, Newton does not
+  converge, and the step falls below the minimum. ngspice 45 takes its
+  minimum step from the maximum step and ignored ``.options delmin`` and
+  ``minbreak`` here. With pin stages but 1 ns delays, a 0.02 ns run failed
+  the same way at 1.052 us, on a logic event that fell within one unit in
+  the last place of a time point 2 ns (100 steps) after the one at which
+  its clock edge was seen.
+- Fix: the logic's delay moved from the event domain into the circuit.
+  The bridges and d_cosim delay by 1 ps, less than any step, and every
+  logic output is driven through two inverters of kit devices and every
+  logic input loads its net with one, as the cells of the gate netlist
+  will. A logic edge is now a transient whose time points follow the
+  truncation error, and no event lands a whole number of steps after the
+  time point that raised it.
+- Run: ``signoff sim signoff/joisar.toml fine_step --corner tt``, and the
+  same at ss_cold and ff_hot, ran three conversions at 0.05 ns and gave
+  ``codes_exact = 3`` at each corner (comparator from its extracted
+  layout, the other blocks from their schematics). Copies of that deck at
+  0.01, 0.02, 0.025, 0.04 and 0.1 ns gave 3 of 3 at tt on the schematics,
+  where the copy with bare bridges still stopped at 1.8 us at tt and
+  ss_cold. The ``convert``, ``wake``, ``pd`` and ``power`` runs still met
+  their rows. The ``fine_step`` row holds the 0.05 ns run.
+
+Slow decision on the drawn comparator
+-------------------------------------
+
+``signoff sim signoff/joisar.toml decision --corner ss_cold`` gave a
+decision time of 8.41 ns on the extracted comparator against 4.08 ns with
+``--schematic``, so the stretch row of 5 ns was missed. The decision deck
+with extra measures on the inner nodes put the loss in two places. The
+latch took 2.7 ns from ln leaving ground to lp reaching 0.81 V (1.1 ns on
+the schematic), and the buffers and NOR latch took 2.7 ns from there to
+outp (0.9 ns).
+
+- Cause: the drawn routing adds 12 to 16 fF of wire to lp, ln, outp and
+  outn, and about 6 fF to lpb, lnb, setp and setn, because the
+  cross-coupled nets of the latch and of the NOR latch cross the axis in
+  C2. After Di falls, lp and ln rise together and stall near 0.4 V, where
+  only M7 and M8 drive the regeneration, with little gate overdrive at
+  ss_cold. The extra load stretched that stall, and the minimum-size
+  buffers and NOR latch drove several times their own gate load. Wider M9
+  and M10 made the decision slower, because they pull lp and ln down during
+  the common-mode rise.
+- Fix: M7 and M8 keep their gate area, and so about their mismatch, with
+  2.25 times the W/L. The latch tail and the clock inverter that drives it
+  are wider, and the buffers and the NOR latch are sized for their wire
+  load. M9 and M10 stay at W = 1 um. In the layout M7 and M8 have two
+  fingers, and M9 moves in by half a finger pitch so that its gate stub
+  meets one of M7.
+
+=====================  ==================  ==================
+devices                before W / L (um)   after W / L (um)
+=====================  ==================  ==================
+M7, M8                 4 / 0.6             6 / 0.4, 2 fingers
+M6                     3 / 0.25            6 / 0.25
+M20                    0.42 / 0.15         1 / 0.15
+M13, M15               0.42 / 0.15         1 / 0.15
+M14, M16               0.42 / 0.25         0.84 / 0.25
+M17, M19               0.42 / 0.15         0.84 / 0.15
+M18, M24               0.84 / 0.25         2 / 0.25
+M30, M31, M34, M35     0.84 / 0.25         2.5 / 0.25
+M32, M33, M36, M37     0.42 / 0.15         1 / 0.15
+=====================  ==================  ==================
+
+Runs at ss_cold on the extracted layout, before and after:
+
+==================================  ==========  ==========
+figure                              before      after
+==================================  ==========  ==========
+decision time                       8.44 ns     4.20 ns
+lp at 0.81 V after the clock        5.75 ns     3.07 ns
+comparator power (decision bench)   4.70 uW     6.00 uW
+input noise estimate                0.394 mV    0.221 mV
+trim range, smallest of 20          16.0 mV     15.7 mV
+==================================  ==========  ==========
+
+The decision time, the power and the lp crossing come from the decision
+deck (a rerun of the old layout gave 8.44 ns), the noise from ``signoff sim
+signoff/joisar.toml noise --corner ss_cold`` and the trim range from
+``signoff sim signoff/joisar.toml trim --corner ss_cold -j 2``, which after
+the change also gave a worst residual offset of 0.48 mV and a pre-trim
+sigma of 2.33 mV. With the new sizes the schematic decides in 2.39 ns at
+ss_cold, and the extracted layout in 2.99 ns at tt and 2.49 ns at ff_hot,
+with ``held_through_precharge = 1`` at all three corners. The wiring on lp
+and ln went from 15.5 to 16.3 fF, the couplings of di_p and di_n and of lp
+and ln still agree between the halves within 0.05 fF, and the trip point
+with mismatch switched off stays at +0.05 mV at tt. ``signoff run
+signoff/joisar_comparator.toml`` passed, with a worst noise estimate of
+0.34 mV at ff_hot.
