@@ -54,10 +54,45 @@ adds gate capacitance to its node and slows its discharge. The bank on
 - Only one bank is set at a time. The best code is the one that brings the
   trip point nearest zero.
 
-The step follows the input pair's I/gm. It is 0.92 mV at ss_cold, 1.13 mV at
-tt and 1.36 mV at ff_hot, so each bank reaches 13.7 mV or more at every
-corner. These are the trim bench's figures over 20 mismatch samples at each
-corner, on the schematic.
+The step follows the input pair's I/gm and falls with the capacitance of
+its node. It is 1.06 mV at ss_cold, 1.32 mV at tt and 1.61 mV at ff_hot, so
+each bank reaches 15.7 mV or more at every corner. These are the means of
+the ``trim`` runs over 20 mismatch samples at each corner, on the extracted
+layout, from the clean-clone run named under Performance.
+
+Layout
+------
+
+The comparator and both trim banks are drawn by one Magic script,
+``layout/joisar_comparator.tcl``, which places the kit's devices through
+Magic's own generators and draws every wire by its coordinates. The cell
+is 1,496 um², and its extraction holds 231 fF of wiring.
+
+- Devices stand in two latch rows (PMOS above NMOS), an input row and two
+  trim rows. Each terminal drops to a metal2 track in the channel beside
+  its row, and metal3 risers join the channels.
+- The cell is mirrored about its vertical axis, with the ``di_p`` side on
+  the left. The clock buffer is split into mirrored halves, with the
+  smallest inverter on the axis.
+- The input pair is common-centroid (M1 M2 M2 M1) with a dummy at each end.
+- The trim units are identical, eight for bit 3 in the first trim row and
+  4, 2 and 1 in the second, mirrored on the ``di_n`` side.
+- The two Di tracks under the input pair swap levels on the axis, so each
+  sees the ``tail`` track and its other neighbours for the same length.
+  vssa shields run beside the lp and ln tracks and between the input gate
+  tracks and the Di tracks.
+
+Each Di node carries about 14.7 fF of wiring, which sets the trim step
+above. Every coupling of ``di_p`` and of ``lp`` to another net equals that of
+its mirror image within 0.05 fF in the extraction. Over the 20 samples of
+each ``trim`` run the pre-trim offset averages -0.58 to -0.60 mV, within
+the 0.5 mV standard error of such a mean, so the drawn wiring adds no
+offset that the samples show.
+
+.. figure:: comparator_layout.png
+
+   The drawn comparator, from ``build/layout/joisar_comparator.gds``.
+   Drawn by ``doc/layout_plot.py``.
 
 Ports
 -----
@@ -79,7 +114,7 @@ Ports
      - analog, 1.62 to 1.98 V
    * - ``vddd``, ``vssd``
      - supply
-     - logic, same range
+     - logic, same range, independent of ``vdda``
    * - ``clk``
      - in
      - 10 MHz, 50 % duty
@@ -99,9 +134,16 @@ Ports
      - out
      - high for one clock cycle when ``data`` is loaded
 
-One LSB is Vr times the DAC gain divided by 16. Vr is set at the mean of the
-ss_cold and ff_hot gains, so that the LSB measured by the ``convert`` bench
-is 8.04 mV at ss_cold, 8.01 mV at tt and 7.97 mV at ff_hot.
+One LSB is Vr times the DAC gain divided by 16. Vr was set at the mean of
+the ss_cold and ff_hot gains on the schematic, and the LSB that the
+``convert`` bench measures with the extracted comparator is 8.01 mV at
+ss_cold, 7.98 mV at tt and 7.93 mV at ff_hot.
+
+``vdda`` and ``vddd`` may take any values within their range, in either
+order. Every PMOS on ``vdda`` whose gate a logic signal drives is 0.25 um
+long, so a logic high 0.36 V below ``vdda`` still turns it off. The locked
+corners tie the two supplies, and ``make crossings`` runs both splits (see
+Crossings of the corners).
 
 Timing
 ------
@@ -146,9 +188,9 @@ quench cycle, and its next ``start`` is taken as usual.
 
 The table gives the wake-up time and the VCM error at the first sampling
 edge against the phase of the edge on which the first ``start`` comes. It
-comes from ``make wake-phases``, which runs the ``wake`` deck on the
-schematic with ``pd`` released 50 ns before a rising edge and code 21 at
-the input.
+comes from ``make wake-phases``, which runs the ``wake`` deck with ``pd``
+released 50 ns before a rising edge and code 21 at the input, with the
+comparator from its extracted layout and the other blocks as schematics.
 
 .. list-table::
    :header-rows: 1
@@ -158,25 +200,25 @@ the input.
      - VCM error, tt / ss_cold / ff_hot (mV)
    * - 0.05 (first edge, ignored)
      - 1.65 / 1.65 / 1.65
-     - 0.6 / -0.1 / 1.3
+     - 0.6 / -0.1 / 1.4
    * - 0.15 (second edge, ignored)
      - 1.75 / 1.75 / 1.75
-     - 0.6 / -0.1 / 1.3
+     - 0.6 / -0.1 / 1.4
    * - 0.25
      - 0.85 / 0.85 / 0.85
-     - 92.1 / 148.8 / 34.5
+     - 92.3 / 148.3 / 35.1
    * - 0.35
      - 0.95 / 0.95 / 0.95
-     - 7.7 / 49.1 / -5.5
+     - 7.8 / 48.8 / -5.4
    * - 0.45
      - 1.05 / 1.05 / 1.05
-     - -2.4 / 2.8 / 0.5
+     - -2.4 / 2.7 / 0.5
 
 For an ignored ``start`` the VCM error is read at the sampling edge of the
 conversion that the next ``start`` begins. The first conversion gives the
 settled code from the third edge on at every corner. At the third and
 fourth edges, though, VCM has not settled, and the bottom plates are
-sampled up to 149 mV away from the reference midpoint (ss_cold). The
+sampled up to 148 mV away from the reference midpoint (ss_cold). The
 comparator then decides that conversion away from the common mode at which
 it was trimmed. From 0.45 us after release VCM is within 3 mV at every
 corner, and this is the phase that the ``wake_up`` row and the project row
@@ -185,11 +227,14 @@ corner, and this is the phase that the ``wake_up`` row and the project row
 Performance
 -----------
 
-Figures from one whole ``signoff run signoff/joisar.toml`` on the schematic
-netlists, made by ``.ci/run`` on a clean clone on 2026-12-21. No block is
-drawn yet, so none of these comes from an extracted layout. The noise figure
-is an estimate from ``.noise``, because ngspice has no periodic noise
-analysis.
+Figures from one ``.ci/run`` on a clean clone on 2026-12-22, which ran
+``signoff run`` whole on ``signoff/joisar.toml`` and on
+``signoff/joisar_comparator.toml``. The comparator is simulated from its
+extracted layout (capacitance only) in every row. The bootstrap switches,
+the DAC halves and the CM generator are not drawn yet and are simulated from
+their schematics, with junction areas from the kit's symbols and estimated
+wire loads on the top plates and VCM. The noise figure is an estimate from
+``.noise``, because ngspice has no periodic noise analysis.
 
 .. list-table::
    :header-rows: 1
@@ -201,28 +246,28 @@ analysis.
      - ff_hot
    * - Residual offset after trim, worst of 20 samples (mV)
      - 1.5 max
-     - 0.53
-     - 0.50
-     - 0.70
+     - 0.73
+     - 0.48
+     - 0.85
    * - Pre-trim offset sigma, 20 samples (mV)
      - 3 max
-     - 2.07
-     - 2.26
-     - 2.02
+     - 2.19
+     - 2.33
+     - 2.31
    * - Trim range, smallest bank (mV)
      - 12 min
-     - 16.9
-     - 13.7
-     - 20.3
+     - 19.7
+     - 15.7
+     - 23.9
    * - Input-referred noise, estimate (mV rms)
-     - 0.6 max
+     - 0.6 max (0.4 stretch)
      - 0.27
-     - 0.30
-     - 0.31
+     - 0.22
+     - 0.34
    * - Decision time at 1 mV (ns)
      - 5 max (stretch)
      -
-     - 4.09
+     - 4.20
      -
    * - Exact codes at ten code centres
      - 10 of 10
@@ -238,10 +283,10 @@ analysis.
      - 200 max at ff_hot
      -
      -
-     - 1.23
+     - 1.42
    * - Active power on vdda at 1 MS/s (uW)
      - 40 max at tt
-     - 10.2
+     - 14.6
      -
      -
    * - CM buffer phase margin (deg)
@@ -250,32 +295,187 @@ analysis.
      - 70.8
      - 65.5
 
-Active power at tt divides into 5.7 uW for the CM generator, 4.1 uW for the
-comparator, 0.2 uW for the DAC drivers and 0.2 uW for the sampling switches,
-as the ``power`` bench of the same run printed them.
+The drawn comparator has no DRC error in the kit's KLayout deck or in
+Magic's full rules, and its extraction matches the schematic.
+
+Active power at tt divides into 8.4 uW for the comparator, 5.7 uW for the
+CM generator, 0.3 uW for the DAC drivers and 0.2 uW for the sampling
+switches, as the ``power`` bench of the same run printed them. The
+comparator's share grew from 4.1 uW in the previous whole run, on the
+schematic, because its latch and output stages were sized for the drawn
+wiring (Design failures, "Slow decision on the drawn comparator").
 
 .. figure:: offset_trim.png
 
    Offset before and after trim for 20 mismatch samples at each corner,
-   from the ``trim`` runs of the same ``signoff run``. Drawn by
+   from the ``trim`` runs of the same run, on the extracted layout. Drawn by
    ``doc/plots.py``.
 
 .. figure:: conversion.png
 
    Top-plate differential voltage during the conversion of +44 mV at tt,
-   from the ``convert`` run of the same ``signoff run``. Drawn by
-   ``doc/plots.py``. The small steps at each evaluation come from the
-   comparator's input capacitance, which grows as the precharged nodes fall
-   and scales the residue by about 4 % without changing its sign.
+   from the ``convert`` run of the same run. Drawn by ``doc/plots.py``. The
+   small steps at each evaluation come from the comparator's input
+   capacitance, which grows as the precharged nodes fall and scales the
+   residue by about 4 % without changing its sign.
+
+Transfer nonlinearity
+---------------------
+
+The comparator's input pair sits near threshold in precharge with its tail
+floating, so the capacitance it adds to each top plate depends on the
+top-plate voltage. The 8-unit step on the top plates therefore grows
+toward full scale. Over the ten conversions of the ``convert`` runs of the
+same CI run it spans 63.34 to 64.21 mV at tt (1.36 %), 63.66 to 64.47 mV at
+ss_cold (1.26 %) and 62.95 to 63.90 mV at ff_hot (1.49 %). A project row
+holds this spread under 2 %.
+
+The spread bends the transfer. A top-plate capacitance that varies with
+the square or the magnitude of the top-plate voltage, fitted to the ten
+steps of each ``convert`` run of the same CI run, puts the largest
+end-point nonlinearity at 0.27 to 0.35 mV (about 0.04 LSB) at every
+corner, near the ±64 mV transitions, with the outer transitions at ±119.0
+to ±120.3 mV. The fit leaves residuals of up to 0.14 mV, because the
+comparator's kickback also depends on the previous decision. It is not one
+of the project's benches, so these figures are estimates.
+
+Crossings of the corners
+------------------------
+
+The crossings that the specification's ranges allow were run once, outside
+CI, by ``make crossings`` on 2026-12-22, on the same design as the
+Performance figures (comparator from its extracted layout, the other blocks
+as schematics). Each run is ``signoff sim build/crossings/joisar_crossings.toml
+BENCH --corner CROSSING``, with 5 mismatch samples for ``trim``, and every
+locked row of its bench is held at every crossing. All 134 figures met
+their rows, the stretch rows included.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Residual offset, worst of 5 (mV)
+     - Trim range (mV)
+     - Noise, estimate (mV rms)
+     - Decision time (ns)
+     - Exact codes
+     - Power on vdda (uW)
+     - Power-down current (nA)
+   * - ss, 1.62 V, 85 C
+     - 0.40
+     - 18.8
+     - 0.32
+     - 3.94
+     - 10
+     -
+     - 0.37
+   * - ff, 1.62 V, 85 C
+     - 0.58
+     - 22.0
+     - 0.33
+     - 3.02
+     - 10
+     - 11.0
+     - 1.10
+   * - ff, 1.62 V, -20 C
+     - 0.43
+     - 18.5
+     - 0.23
+     - 3.28
+     - 10
+     -
+     -
+   * - sf, 1.8 V, 27 C
+     - 0.63
+     - 21.9
+     - 0.26
+     - 2.96
+     - 10
+     -
+     -
+   * - fs, 1.8 V, 27 C
+     - 0.55
+     - 17.6
+     - 0.27
+     - 3.12
+     - 10
+     -
+     -
+   * - ss, res and cap low, 1.62 V, -20 C
+     - 0.33
+     - 15.7
+     - 0.22
+     - 4.21
+     - 10
+     -
+     -
+   * - ff, res and cap high, 1.98 V, 85 C
+     - 0.85
+     - 24.0
+     - 0.34
+     - 2.48
+     - 10
+     - 18.5
+     - 1.42
+   * - ff, vdda 1.98 V, vddd 1.62 V, 85 C
+     -
+     -
+     -
+     -
+     - 10
+     - 20.6
+     - 1.71
+   * - ff, vdda 1.62 V, vddd 1.98 V, 85 C
+     -
+     -
+     -
+     -
+     - 10
+     - 11.7
+     - 1.10
+   * - ss, vdda 1.98 V, vddd 1.62 V, -20 C
+     -
+     -
+     -
+     -
+     - 10
+     -
+     -
+   * - ss, vdda 1.62 V, vddd 1.98 V, -20 C
+     -
+     -
+     -
+     -
+     - 10
+     -
+     -
+
+The split-supply crossings keep the res and cap setting of their locked
+corner. Over the crossings the pre-trim sigma of 5 samples lies between 0.84
+and 1.61 mV, the CM buffer's phase margin between 62.1 and 72.7 degrees,
+the top-plate CM shift between -5.7 and 1.8 mV, the spread of the 8-unit
+step between 1.11 and 1.69 %, the tracking error under 0.013 mV and the
+DAC settling error under 0.048 mV. ``trim_p`` = 8 and ``trim_n`` = 8 move
+the code by one or two codes in the stated direction everywhere.
+
+Simulating the macro
+--------------------
+
+- The logic pins of the co-simulated logic are driven and loaded by kit
+  inverters, and the bridges and ``d_cosim`` delay by 1 ps. With bare
+  bridges and 1 ns delays, ngspice stopped at a clock edge with "timestep
+  too small" at a 0.05 ns maximum step (Design failures, "Timestep too
+  small at a fine maximum step"). The project row ``fine_step_codes``
+  converts three codes at a 0.05 ns maximum step at every corner.
+- A deck in which breakpoints fall a whole number of maximum steps apart
+  through a stretch where no device moves can still meet that failure in
+  ngspice 45. Keep real devices on the macro's logic pins.
 
 Not yet verified
 ----------------
 
-- The comparator is not drawn, so the rows that the specification holds on
-  the extracted layout (offset, trim, noise, decision time) are met on the
-  schematic only.
+- Only the comparator is drawn. The bootstrap switches, the DAC halves and
+  the CM generator are judged on their schematics.
 - The real-number model, the DNL over a 4,096-point ramp, the model's
   agreement with the transistors, the logic bench, the reset test and the
   OpenROAD flow of the logic are not built yet.
-- The crossings of the corners (ss at 85 C, ff at -20 C and 1.62 V, sf and
-  fs) have not been run on every block.

@@ -216,7 +216,7 @@ comparator was drawn, or with it.
      - The logic's delays moved from the event domain into the circuit:
        1 ps bridge and d_cosim delays, and kit inverters on every logic pin
        of the co-simulation, as the gate netlist will have. The cause is
-       in ``doc/failures.rst``.
+       in Design failures, "Timestep too small at a fine maximum step".
      - Project row ``fine_step_codes``: three conversions at a 0.05 ns
        maximum step at every corner.
    * - 4

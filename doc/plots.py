@@ -43,7 +43,7 @@ def offset_plot(path):
     axis.set_ylim(0, 2)
     axis.grid(alpha=0.3)
     axis.legend(fontsize=8, loc="upper right")
-    axis.set_title("Comparator offset trim, schematic", fontsize=10)
+    axis.set_title("Comparator offset trim, extracted layout", fontsize=10)
     fig.tight_layout()
     fig.savefig(path)
 
@@ -65,7 +65,7 @@ def conversion_plot(path):
     upper.plot(microseconds, differential, color="tab:blue", linewidth=1)
     upper.axhline(0, color="black", linewidth=0.6)
     upper.set_ylabel("top_p - top_n (mV)")
-    upper.set_title(f"Conversion of {chosen['input_mv']:+.0f} mV at tt, code {chosen['code']}, schematic", fontsize=10)
+    upper.set_title(f"Conversion of {chosen['input_mv']:+.0f} mV at tt, code {chosen['code']}, extracted comparator", fontsize=10)
     upper.grid(alpha=0.3)
     lower.plot(microseconds, clock, color="tab:gray", linewidth=1)
     lower.set_ylabel("comp_clk (V)")

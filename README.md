@@ -44,56 +44,71 @@ conversion. The datasheet is `doc/datasheet.rst`.
 
 | row | limit | tt | ss_cold | ff_hot |
 | --- | --- | --- | --- | --- |
-| residual offset after trim, worst of 20 samples | ≤ 1.5 mV | 0.53 | 0.50 | 0.70 |
-| pre-trim offset sigma, 20 samples | ≤ 3 mV | 2.07 | 2.26 | 2.02 |
-| trim range, smallest of 20 samples | ≥ 12 mV | 16.9 | 13.7 | 20.3 |
-| trim headroom, smallest of 20 samples | ≥ 0 mV | 13.1 | 9.7 | 16.7 |
-| comparator noise, estimate from .noise | ≤ 0.6 mV rms (stretch 0.4) | 0.27 | 0.30 | 0.31 |
-| decision time at 1 mV (stretch) | ≤ 5 ns at ss_cold | | 4.09 | |
+| residual offset after trim, worst of 20 samples | ≤ 1.5 mV | 0.73 | 0.48 | 0.85 |
+| pre-trim offset sigma, 20 samples | ≤ 3 mV | 2.19 | 2.33 | 2.31 |
+| trim range, smallest of 20 samples | ≥ 12 mV | 19.7 | 15.7 | 23.9 |
+| trim headroom, smallest of 20 samples | ≥ 0 mV | 15.4 | 11.4 | 19.4 |
+| comparator noise, estimate from .noise | ≤ 0.6 mV rms (stretch 0.4) | 0.27 | 0.22 | 0.34 |
+| decision time at 1 mV (stretch) | ≤ 5 ns at ss_cold | | 4.20 | |
 | exact codes at the ten code centres | 10 of 10 | 10 | 10 | 10 |
 | wake-up | ≤ 2 us | 1.05 | 1.05 | 1.05 |
-| power-down current on vdda | ≤ 200 nA at ff_hot | | | 1.23 |
-| active power on vdda at 1 MS/s | ≤ 40 uW at tt | 10.2 | | |
+| power-down current on vdda | ≤ 200 nA at ff_hot | | | 1.42 |
+| active power on vdda at 1 MS/s | ≤ 40 uW at tt | 14.6 | | |
 | CM buffer phase margin | ≥ 45 deg | 69.2 | 70.8 | 65.5 |
-| VCM error at the first sampling edge (project row) | ±20 mV | -2.3 | 2.8 | 0.7 |
-| top-plate CM shift at the last decision (project row) | ±30 mV | -2.1 | -1.1 | -3.3 |
+| VCM error at the first sampling edge (project row) | ±20 mV | -2.4 | 2.7 | 0.5 |
+| top-plate CM shift at the last decision (project row) | ±30 mV | -2.2 | -1.1 | -3.4 |
 | tracking error after a full-scale step (project row) | ≤ 0.1 mV | 0.002 | 0.018 | 0.002 |
-| DAC settling error 50 ns after a move (project row) | ≤ 0.2 mV | < 0.001 | < 0.001 | < 0.001 |
-| code change with trim_p = 8 at code 17 (project row) | ≤ -1 | -1 | -1 | -1 |
-| code change with trim_n = 8 at code 14 (project row) | ≥ 1 | 1 | 1 | 1 |
-| LSB measured in the convert bench (no row) | 8 mV | 8.01 | 8.04 | 7.97 |
+| DAC settling error 50 ns after a move (project row) | ≤ 0.2 mV | 0.042 | 0.038 | 0.048 |
+| code change with trim_p = 8 at code 17 (project row) | ≤ -1 | -1 | -1 | -2 |
+| code change with trim_n = 8 at code 14 (project row) | ≥ 1 | 1 | 1 | 2 |
+| exact codes at a 0.05 ns maximum step (project row) | 3 of 3 | 3 | 3 | 3 |
+| spread of the 8-unit top-plate step (project row) | ≤ 2 % | 1.36 | 1.26 | 1.49 |
+| LSB measured in the convert bench (no row) | 8 mV | 7.98 | 8.01 | 7.93 |
 | model agreement, DNL on the model, logic bench, reset test, slack, routing | | not built yet, listed in `signoff/pending` | | |
 
-Every figure above comes from one whole `signoff run signoff/joisar.toml`
-on the schematic netlists (junction areas from the kit's symbols, estimated
-wire loads on the top plates, Di nodes and VCM), made by `.ci/run` on a
-clean clone on 2026-12-21. No block is drawn yet, so nothing here is from an
-extracted layout, and the comparator rows that the specification holds on the
-extracted layout are only met on the schematic so far. The noise figure is
-an estimate from `.noise`, because ngspice has no periodic noise analysis
-and its devices are silent in transient.
+The drawn comparator passes its own configuration, `signoff/joisar_comparator.toml`:
+no DRC error in the kit's KLayout deck or Magic's full rules, an LVS match, a
+capacitance-only extraction, 1,496 um² and 231 fF of extracted wiring.
+
+Every figure above comes from one `.ci/run` on a clean clone on 2026-12-22,
+which ran `signoff run` whole on both configurations. The comparator is
+simulated from its extracted layout (capacitance only) in every row, so the
+offset, trim, noise and decision-time rows are on the extracted layout, as
+the specification asks. The bootstrap switches, the DAC halves and the CM
+generator are not drawn yet. They are simulated from their schematics with
+junction areas from the kit's symbols and estimated wire loads on the top
+plates and VCM, so the whole-circuit rows mix the extracted comparator with
+those schematics. The noise figure is an estimate from `.noise`, because
+ngspice has no periodic noise analysis and its devices are silent in
+transient.
 
 ## Tools
 
 The project needs these tools on the path: `signoff` (the sign-off tool),
 ngspice 45 with its XSPICE code models and `ivlng` for d_cosim, xschem,
-Icarus Verilog, GNU make and Python 3 with pytest (and matplotlib for `make
-plots`, which redraws the datasheet's plots from the last whole run); `.ci/run`
-installs both from `requirements.txt`. The SKY130 kit must be
-under `$PDK_ROOT` (default `/opt/pdk`).
+Magic, Netgen and KLayout (with its Python module in `$PYTHON_EXE` for `make
+layout-plot`), Icarus Verilog, GNU make and Python 3 with pytest (and
+matplotlib for `make plots`, which redraws the datasheet's plots from the
+last whole run); `.ci/run` installs both from `requirements.txt`. The SKY130
+kit must be under `$PDK_ROOT` (default `/opt/pdk`).
 
 `signoff` judges what the project builds against the specification's limits
-in `signoff/joisar.limits.toml`. Its last line is the verdict, and only
-`SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item
-is on the list of open items, `signoff/pending`, which also names the parts
-not built yet.
+in `signoff/joisar.limits.toml` and, for the drawn comparator,
+`signoff/joisar_comparator.limits.toml`. Its last line is the verdict, and
+only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing
+item is on the list of open items, `signoff/pending`, which also names the
+parts not built yet.
 
 ## Commands
 
 | command | what it does |
 | --- | --- |
-| `make` | builds every view from source (xschem netlists, the compiled logic) and runs the typical whole-circuit conversion, printing its codes |
-| `make test` | what CI runs: the unit tests of the measurement scripts, then `signoff run signoff/joisar.toml` |
+| `make` | builds every view from source (xschem netlists, the comparator's GDS from Magic, the compiled logic) and runs the typical whole-circuit conversion, printing its codes |
+| `make test` | what CI runs: the unit tests of the measurement scripts, then `signoff run` on each configuration in `signoff/` |
+| `make layout` | draws the comparator with `layout/joisar_comparator.tcl` into `build/layout/` |
+| `make layout-plot` | redraws `doc/comparator_layout.png` from that GDS |
+| `make crossings` | runs the block benches and `convert` at the crossings of the corners (outside CI, about 40 minutes) |
+| `make wake-phases` | runs the `wake` deck with the first `start` at each of five phases after release, at each corner (outside CI) |
 
 ## Layout of the repository
 
@@ -101,8 +116,9 @@ not built yet.
 | --- | --- |
 | `xschem/` | leaf schematics and the xschemrc |
 | `spice/` | `joisar_core.spice`, the analog core |
+| `layout/` | `joisar_comparator.tcl`, the Magic script that draws the comparator |
 | `rtl/` | `joisar_sar.sv`, the SAR control |
 | `benches/` | ngspice decks and the measurement scripts of the command benches |
-| `signoff/` | `joisar.toml`, the locked `joisar.limits.toml`, `pending` |
+| `signoff/` | `joisar.toml` and `joisar_comparator.toml` with their locked limits files, `pending` |
 | `tests/` | tests of the measurement scripts, `faults/` with the planted faults |
 | `doc/` | datasheet, design review, design failures |
