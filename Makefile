@@ -10,11 +10,11 @@ LOGIC := build/sim/joisar_sar.vvp
 CONFIG := signoff/joisar.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all views netlists logic convert wake-phases test unit signoff plots clean
+.PHONY: all views netlists logic layout layout-plot convert wake-phases crossings test unit signoff plots clean
 
 all: views convert
 
-views: netlists logic
+views: netlists logic layout
 
 # XSCHEM NETLISTS
 netlists: $(NETLISTS)
@@ -33,8 +33,6 @@ $(LOGIC): rtl/joisar_sar.sv
 	iverilog -g2012 -Wall -o $@ $<
 
 # LAYOUT
-.PHONY: layout layout-plot
-views: layout
 layout: build/layout/joisar_comparator.gds
 
 build/layout/joisar_comparator.gds: layout/joisar_comparator.tcl
@@ -61,6 +59,11 @@ wake-phases: views
 	  > build/wake_phases.log 2>&1 || status=$$?; \
 	grep '^wake ' build/wake_phases.log; exit $$status
 
+# Block benches and convert at the crossings of the corners. Run once outside
+# CI before the corners are closed.
+crossings: views
+	python3 benches/crossings.py
+
 unit:
 	python3 -m pytest -q tests
 
@@ -79,9 +82,3 @@ plots:
 
 clean:
 	rm -rf build
-
-# CROSSINGS
-# Run once outside CI before the corners are closed. CI never runs it.
-.PHONY: crossings
-crossings: views
-	python3 benches/crossings.py
