@@ -44,10 +44,15 @@ def read_table(path):
 
 
 def column(table, name):
+    """A column by name; v(node) also finds the one node of that name inside an instance, v(x1.node)."""
     key = name.lower()
-    if key not in table:
-        raise WaveError(f"the waveform has no {name}")
-    return table[key]
+    if key in table:
+        return table[key]
+    inner = [found for found in table if key.startswith("v(") and found.startswith("v(")
+             and found.endswith("." + key[2:])]
+    if len(inner) != 1:
+        raise WaveError(f"the waveform has {len(inner) or 'no'} {name}")
+    return table[inner[0]]
 
 
 # EDGES AND VALUES

@@ -264,3 +264,67 @@ and ln still agree between the halves within 0.05 fF, and the trip point
 with mismatch switched off stays at +0.05 mV at tt. ``signoff run
 signoff/joisar_comparator.toml`` passed, with a worst noise estimate of
 0.34 mV at ff_hot.
+
+Top-plate step taken without the comparator running
+----------------------------------------------------
+
+The first capacitance deck for the model moved the 8-unit group with the
+comparator's clock held low from the start. It gave a differential step of
+63.85 mV at tt, while ``convert`` measured 63.32 mV at code 17 and 31.63 mV
+(not half of 63.85) for the 4-unit group.
+
+- Cause: once the comparator has evaluated, its input pair in precharge
+  holds about 1 % more capacitance on each top plate than before the first
+  clock. Each evaluation also kicks the top plates by an amount that grows
+  with the differential voltage (0.6 mV at 120 mV over a whole clock cycle
+  at tt), which is most of the step spread that ``convert`` prints.
+- Fix: the deck moves the group on the falling edge that ends a second
+  evaluation, as in a conversion, and takes the parasitic from that move
+  less the kick of the cycle before. The kick is measured at ten levels in
+  cycles of its own and the model applies it at each evaluation. The deck
+  then gave 63.30 mV at tt. The model's first step still falls about
+  0.2 mV short of the transistors' at full scale, because the kick's
+  recovery during precharge depends on where the DAC has moved the plates.
+
+Group capacitances off by 4 % at ss_cold
+----------------------------------------
+
+``signoff sim signoff/joisar.toml model --corner ss_cold`` gave the 8-unit
+group 561 fF on the P side against 538 fF on the N side, and the parasitic
+spread from 35 to 56 fF over the 20 samples, while ff_hot agreed to 0.7 %.
+
+- Cause: the charge of each move was read 190 ns after it, and the leakage
+  through the input source was taken from slopes just before and after.
+  Through the 10 kohm source and the switch at ss_cold the top plate settles
+  with a time constant near 45 ns, so part of the charge was still flowing
+  and the slopes carried the last move's tail.
+- Fix: each group now moves up and back with 400 ns on each edge, and the
+  charge of the two edges is subtracted, which cancels a steady leakage
+  without any slope. The P and N groups then agreed to 0.3 % and the
+  parasitic spread fell to 44 to 50 fF at ss_cold.
+
+Noise deck with mismatch decided the wrong way
+----------------------------------------------
+
+In 6 of 20 mismatch samples at tt the noise deck, run with the sample's
+mismatch, either stopped on a failed measure or printed 0 mV.
+
+- Cause: the deck's transient holds a 1 mV overdrive and expects the latch
+  to resolve one way. ngspice draws mismatch in the order that each deck
+  sets out its devices, so the comparator in the noise deck is not the one
+  that the offset search measured, and its offset can exceed 1 mV.
+- Fix: the model's noise is taken without mismatch, as the noise row is,
+  and a figure that is not positive stops the bench.
+
+Icarus and Verilator gave different codes from one seed
+-------------------------------------------------------
+
+The model gave 141 of 4,096 ramp codes differently in the two simulators
+with the same noise seed.
+
+- Cause: in Icarus ``comp_clk`` goes from 0 to x on the first clock edge,
+  before power-down has reset the logic, and the model counted that as an
+  evaluation and drew a noise sample. Verilator, with two states, did not,
+  so every later draw was shifted by one.
+- Fix: the model evaluates only on a clean rise to 1. Both simulators then
+  gave the same 4,096 codes, and ``tests/test_model.py`` keeps that check.

@@ -177,3 +177,14 @@ def test_nan_fails(tmp_path):
     names, rows = synthetic([3], [centre(3)])
     rows[10][1] = math.nan
     assert conversions.main(["convert", str(write(tmp_path, names, rows)), "--vdd", "1.8"]) == 1
+
+
+def test_column_finds_a_node_inside_one_instance():
+    table = {"time": [0.0, 1.0], "v(xmacro.sample)": [0.0, 1.8], "v(valid)": [0.0, 0.0]}
+    assert conversions.column(table, "v(sample)") == [0.0, 1.8]
+    assert conversions.column(table, "v(valid)") == [0.0, 0.0]
+    table["v(xother.sample)"] = [1.8, 0.0]
+    with pytest.raises(conversions.WaveError):
+        conversions.column(table, "v(sample)")
+    with pytest.raises(conversions.WaveError):
+        conversions.column(table, "v(comp_clk)")

@@ -1,0 +1,67 @@
+#!/usr/bin/env python3
+"""Agreement bench: the conversions of the convert deck on the transistors and on the model."""
+
+import os
+import sys
+from pathlib import Path
+
+import blocks
+import conversions
+import model
+
+CONVERT = blocks.BENCHES / "convert.sp"
+
+
+def transistor_records(folder, environment, vddd):
+    blocks.run_deck(folder, "convert", CONVERT, environment)
+    try:
+        _, records = conversions.convert_figures(conversions.read_table(folder / "convert.txt"), vddd)
+    except conversions.WaveError as error:
+        raise blocks.BlockError(str(error)) from None
+    return records
+
+
+def compare(records, codes):
+    """Figures from the transistor records and the model's codes for the same inputs."""
+    figures = {"codes_equal": 0, "conversions": 0}
+    for record, code in zip(records, codes, strict=True):
+        record["model"] = code
+        if record["trim_p"] == 0 and record["trim_n"] == 0:
+            figures["conversions"] += 1
+            figures["codes_equal"] += code == record["code"]
+    for side, other in (("p", "n"), ("n", "p")):
+        trimmed = [one for one in records if one[f"trim_{side}"] and not one[f"trim_{other}"]]
+        if trimmed:
+            figures[f"trim_{side}_shift_codes"] = min((one["model"] - one["expected"] for one in trimmed), key=abs)
+    return figures
+
+
+def main():
+    try:
+        environment = blocks.environment_from(os.environ)
+        folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
+        vddd = float(os.environ["SIGNOFF_VDDD"])
+        seed = model.seed_from(os.environ)
+    except (blocks.BlockError, KeyError, ValueError) as error:
+        print(f"agree: environment not set: {error}", file=sys.stderr)
+        return 2
+    try:
+        figures = blocks.parameters(folder, environment)
+        parameters = folder / "joisar.params"
+        blocks.write_parameters(parameters, figures, f"corner {os.environ.get('SIGNOFF_CORNER', '?')}, seed {seed}")
+        records = transistor_records(folder, environment, vddd)
+        inputs = [model.differential(one["input_mv"], one["trim_p"], one["trim_n"]) for one in records]
+        results = compare(records, model.convert(folder, parameters, inputs, seed))
+    except (blocks.BlockError, model.ModelError) as error:
+        print(f"agree: {error}", file=sys.stderr)
+        return 1
+    for one in records:
+        print(f"* input {one['input_mv']:+7.1f} mV  trim_p {one['trim_p']}  trim_n {one['trim_n']}"
+              f"  transistors {one['code']:2d}  model {one['model']:2d}")
+    for name, value in results.items():
+        print(f"{name} = {value}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

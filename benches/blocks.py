@@ -1,0 +1,237 @@
+"""Block simulations that give the real-number model its parameters."""
+
+import re
+import subprocess
+from pathlib import Path
+
+import conversions
+import trim
+
+BENCHES = Path(__file__).resolve().parent
+ROOT = BENCHES.parent
+GROUPS = (3, 2, 1, 0)
+SIDES = ("p", "n")
+
+# CAPACITANCE DECK TIMELINE (ns)
+# These follow the sources of capacitance.sp.
+TRACKING_MOVES = {3: 300, 2: 1100, 1: 1900, 0: 2700}
+VCM_STEP = 3500
+MOVE_LENGTH = 400
+MOVE_HOLDS = (4500, 5100)
+KICK_HOLDS = tuple(5700 + 600 * index for index in range(10))
+BEFORE, FIRST, SECOND = 19, 119, 219
+
+
+class BlockError(Exception):
+    pass
+
+
+# DECKS
+def inlined(path):
+    """A deck's lines with its own includes put in place, as signoff reads them."""
+    lines = []
+    for line in Path(path).read_text().splitlines():
+        words = line.split()
+        if len(words) == 2 and words[0].lower() == ".include":
+            included = (Path(path).parent / words[1]).resolve()
+            if not included.is_file():
+                raise BlockError(f"{path} includes {words[1]}, which is not there")
+            lines.extend(inlined(included))
+        else:
+            lines.append(line.replace("$ROOT", str(ROOT)))
+    return lines
+
+
+def run_deck(folder, name, deck, environment, header=None):
+    """Runs a project deck with the corner's header and netlist in front; returns its log."""
+    lines = inlined(deck)
+    header = header or environment["header"]
+    text = "\n".join([lines[0], f".include {header}", f".include {environment['netlist']}", *lines[1:]])
+    path = folder / f"{name}.sp"
+    log = folder / f"{name}.log"
+    path.write_text(text + "\n")
+    with open(log, "w") as handle:
+        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
+    output = log.read_text(errors="replace")
+    if done.returncode != 0:
+        raise BlockError(f"ngspice exited with {done.returncode}; see {log}")
+    if re.search(r"(?m)^\s*(Error|Fatal)\b|simulation\(s\) aborted|Timestep too small", output):
+        raise BlockError(f"ngspice reported an error; see {log}")
+    return output
+
+
+def printed(log, name):
+    found = re.findall(rf"(?m)^\s*{name}\s*=\s*(\S+)\s*$", log)
+    if len(found) != 1:
+        raise BlockError(f"the log prints {name} {len(found)} times")
+    try:
+        return float(found[0])
+    except ValueError:
+        raise BlockError(f"{name} = {found[0]} is not a number") from None
+
+
+# COMPARATOR
+def comparator(folder, environment):
+    """Trip point at code 0 and each bank's step per code, from three offset searches."""
+    found = trim.simulate(folder, "banks", {"pretrim": (0, 0), "full_p": (trim.CODES, 0), "full_n": (0, trim.CODES)},
+                          environment)
+    offset = found["pretrim"]
+    return {"offset_mv": offset,
+            "trim_p_step_mv": (found["full_p"] - offset) / trim.CODES,
+            "trim_n_step_mv": (offset - found["full_n"]) / trim.CODES}
+
+
+def noise(folder, environment):
+    """Input-referred noise, an estimate from .noise, without mismatch.
+
+    The deck's 1 mV overdrive must lie on the side of the decision that it expects, and a
+    sample's offset in that deck is not the one the offset search found, because ngspice
+    draws mismatch in the order that each deck sets out its devices. The noise row is
+    taken without mismatch too.
+    """
+    header = Path(environment["header"]).read_text()
+    plain = re.sub(r"(?m)^\.param MC_MM_SWITCH=\S+", ".param MC_MM_SWITCH=0", header)
+    if "MC_MM_SWITCH=0" not in plain:
+        raise BlockError("the header sets no MC_MM_SWITCH")
+    (folder / "noise_header.spice").write_text(plain)
+    log = run_deck(folder, "noise", BENCHES / "noise.sp", environment, header=folder / "noise_header.spice")
+    value = printed(log, "input_noise_mv")
+    if not value > 0:
+        raise BlockError(f"the noise deck gives {value} mV; see {folder / 'noise.log'}")
+    return {"noise_mv": value}
+
+
+# DAC, PARASITIC AND KICKBACK
+class Wave:
+    def __init__(self, table):
+        self.table = table
+        self.time = conversions.column(table, "time")
+
+    def __call__(self, name, when_ns):
+        return conversions.value_at(self.time, conversions.column(self.table, name), when_ns * 1e-9)
+
+    def vd(self, when_ns):
+        return self("v(top_p)", when_ns) - self("v(top_n)", when_ns)
+
+
+def moved_charge(wave, side, start):
+    """Charge from an input source for a move and its return while tracking, less the leakage.
+
+    Each edge's window is as long as the other's, so a steady leakage through the source
+    adds the same charge to both and drops out of their difference.
+    """
+    name = f"charge_{side}"
+    edges = [start - 5, start + MOVE_LENGTH - 5, start + 2 * MOVE_LENGTH - 5]
+    forth = wave(name, edges[1]) - wave(name, edges[0])
+    back = wave(name, edges[2]) - wave(name, edges[1])
+    return (forth - back) / 2
+
+
+def group_capacitances(wave):
+    """Each switched group's and each fixed unit's capacitance in F, from charge while tracking."""
+    found = {}
+    for side in SIDES:
+        for group, start in TRACKING_MOVES.items():
+            node = f"v(xdac_{side}.bottom{group})"
+            step = wave(node, start + MOVE_LENGTH - 5) - wave(node, start - 5)
+            if abs(step) < 1e-3:
+                raise BlockError(f"group {group} of the {side} half did not move at {start} ns")
+            found[side, group] = moved_charge(wave, side, start) / step
+        step = wave("v(vcm)", VCM_STEP + MOVE_LENGTH - 5) - wave("v(vcm)", VCM_STEP - 5)
+        found[side, "mim"] = moved_charge(wave, side, VCM_STEP) / step
+        found[side, "fixed"] = found[side, "mim"] - sum(found[side, group] for group in GROUPS)
+    for key, value in found.items():
+        if not value > 0:
+            raise BlockError(f"capacitance {key} is {value:.3g} F")
+    return found
+
+
+def parasitic(capacitances, step_p, step_n, step_vd):
+    """Top-plate capacitance that is not MIM, alike on both sides, that gives the differential step.
+
+    step_p and step_n are the 8-unit groups' bottom-plate moves, step_vd the top plates' differential move.
+    """
+    def predicted(extra):
+        return (capacitances["p", 3] * step_p / (capacitances["p", "mim"] + extra)
+                - capacitances["n", 3] * step_n / (capacitances["n", "mim"] + extra))
+
+    low, high = -0.5 * capacitances["p", "mim"], 2.0 * capacitances["p", "mim"]
+    if not abs(predicted(high)) < abs(step_vd) < abs(predicted(low)) or predicted(low) * step_vd <= 0:
+        raise BlockError(f"a top-plate move of {step_vd * 1e3:.3f} mV fits no parasitic")
+    for _ in range(100):
+        middle = (low + high) / 2
+        if abs(predicted(middle)) > abs(step_vd):
+            low = middle
+        else:
+            high = middle
+    return (low + high) / 2
+
+
+def dac_figures(table):
+    wave = Wave(table)
+    capacitances = group_capacitances(wave)
+
+    # parasitic, from the 8-unit move after an evaluation, less that cycle's kickback
+    extras = []
+    for hold in MOVE_HOLDS:
+        kick = wave.vd(hold + FIRST) - wave.vd(hold + BEFORE)
+        step_vd = wave.vd(hold + SECOND) - wave.vd(hold + FIRST) - kick
+        steps = [wave(f"v(xdac_{side}.bottom3)", hold + SECOND) - wave(f"v(xdac_{side}.bottom3)", hold + FIRST)
+                 for side in SIDES]
+        extras.append(parasitic(capacitances, steps[0], steps[1], step_vd))
+
+    figures = {}
+    for side in SIDES:
+        for group in GROUPS:
+            figures[f"c_{side}{group}_ff"] = 1e15 * capacitances[side, group]
+    for side in SIDES:
+        figures[f"c_fixed_{side}_ff"] = 1e15 * capacitances[side, "fixed"]
+    figures["c_parasitic_ff"] = 1e15 * sum(extras) / len(extras)
+
+    holds = MOVE_HOLDS + KICK_HOLDS
+    for side in SIDES:
+        figures[f"pedestal_{side}_mv"] = 1e3 * sum(wave(f"v(top_{side})", hold + BEFORE)
+                                                   - wave(f"v(in{side}_source)", hold + BEFORE)
+                                                   for hold in holds) / len(holds)
+
+    kicks = sorted((wave.vd(hold + BEFORE), wave.vd(hold + FIRST) - wave.vd(hold + BEFORE)) for hold in KICK_HOLDS)
+    figures["kick_points"] = len(kicks)
+    for index, (level, kick) in enumerate(kicks):
+        figures[f"kick_vd_mv_{index}"] = 1e3 * level
+        figures[f"kick_mv_{index}"] = 1e3 * kick
+    return figures
+
+
+def dac(folder, environment):
+    log = run_deck(folder, "capacitance", BENCHES / "capacitance.sp", environment)
+    if not re.search(r"(?m)^capacitance done\s*$", log):
+        raise BlockError("the capacitance deck did not finish")
+    try:
+        return dac_figures(conversions.read_table(folder / "capacitance.txt"))
+    except conversions.WaveError as error:
+        raise BlockError(str(error)) from None
+
+
+# PARAMETER FILE
+def parameters(folder, environment):
+    """Runs the block simulations and returns the model's parameters."""
+    try:
+        figures = {**comparator(folder, environment), **noise(folder, environment), **dac(folder, environment)}
+    except trim.TrimError as error:
+        raise BlockError(str(error)) from None
+    return figures
+
+
+def write_parameters(path, figures, origin):
+    lines = [f"# joisar model parameters: {origin}"]
+    for name, value in figures.items():
+        lines.append(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.6f}")
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def environment_from(variables):
+    try:
+        return {"header": variables["SIGNOFF_HEADER"], "netlist": variables["SIGNOFF_NETLIST"],
+                "vdd": float(variables["SIGNOFF_VDD"])}
+    except (KeyError, ValueError) as error:
+        raise BlockError(f"environment not set: {error}") from None

@@ -1,0 +1,137 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import blocks  # noqa: E402
+
+FF = 1e-15
+GROUPS_P = {3: 470, 2: 240, 1: 120, 0: 60}
+GROUPS_N = {3: 480, 2: 235, 1: 121, 0: 59}
+FIXED = {"p": 61, "n": 58}
+EXTRA = 43.0
+LEAK = 2e-9                              # steady current through each input source
+REFERENCE = 0.0662                       # VREFP less VCM, and VCM less VREFN
+PEDESTAL = {"p": -0.6e-3, "n": -0.5e-3}
+KICK_LEVELS = [-120, -60, -28, -12, -4, 4, 12, 28, 60, 120]
+
+
+def kick_of(vd):
+    return -0.005 * vd
+
+
+def mim(side):
+    groups = GROUPS_P if side == "p" else GROUPS_N
+    return FF * (sum(groups.values()) + FIXED[side])
+
+
+def synthetic():
+    """A capacitance deck's waveforms with known capacitances, parasitic, pedestals and kickback."""
+    names = ["time", "v(top_p)", "v(top_n)", "v(inp_source)", "v(inn_source)", "charge_p", "charge_n", "v(vcm)"]
+    names += [f"v(xdac_{side}.bottom{group})" for side in "pn" for group in range(4)]
+    table = {name: [] for name in names}
+    groups = {"p": GROUPS_P, "n": GROUPS_N}
+    holds = [(hold, level, 260) for hold, level in zip(blocks.MOVE_HOLDS, (-0.020, 0.020))]
+    holds += [(hold, level * 1e-3, 180) for hold, level in zip(blocks.KICK_HOLDS, KICK_LEVELS)]
+    for tick in range(0, 11700 * 2 + 1):
+        t = tick / 2
+        vcm = 0.4 + (0.02 if blocks.VCM_STEP <= t < blocks.VCM_STEP + blocks.MOVE_LENGTH else 0.0)
+        bottoms, charges = {}, {}
+        for side, sign in (("p", 1), ("n", -1)):
+            charge = LEAK * t * 1e-9 + mim(side) * (vcm - 0.4)
+            for group, start in blocks.TRACKING_MOVES.items():
+                step = sign * REFERENCE if start <= t < start + blocks.MOVE_LENGTH else 0.0
+                bottoms[side, group] = vcm + step
+                charge += FF * groups[side][group] * step
+            charges[side] = charge
+
+        level = holds[0][1]
+        for index, (hold, value, _) in enumerate(holds[1:], start=1):
+            if t >= holds[index - 1][0] + holds[index - 1][2]:
+                level = value
+        source = {"p": 0.9 + level / 2, "n": 0.9 - level / 2}
+        top = dict(source)
+        for number, (hold, value, length) in enumerate(holds):
+            if hold <= t < hold + length:
+                top = {side: source[side] + PEDESTAL[side] for side in "pn"}
+                vd = top["p"] - top["n"]
+                change = kick_of(1e3 * vd) * 1e-3 if t >= hold + 70 else 0.0
+                if number < 2 and t >= hold + 170:
+                    sign = 1 if number == 0 else -1
+                    for side, side_sign in (("p", 1), ("n", -1)):
+                        bottoms[side, 3] = vcm + sign * side_sign * REFERENCE
+                    change += sign * sum(FF * groups[side][3] * REFERENCE / (mim(side) + EXTRA * FF) for side in "pn")
+                    change += kick_of(1e3 * vd) * 1e-3
+                top = {"p": top["p"] + change / 2, "n": top["n"] - change / 2}
+
+        row = [t * 1e-9, top["p"], top["n"], source["p"], source["n"], charges["p"], charges["n"], vcm]
+        row += [bottoms[side, group] for side in "pn" for group in range(4)]
+        for name, value in zip(names, row):
+            table[name].append(value)
+    return table
+
+
+@pytest.fixture(scope="module")
+def figures():
+    return blocks.dac_figures(synthetic())
+
+
+def test_group_capacitances_from_charge(figures):
+    for group in range(4):
+        assert figures[f"c_p{group}_ff"] == pytest.approx(GROUPS_P[group], abs=0.05)
+        assert figures[f"c_n{group}_ff"] == pytest.approx(GROUPS_N[group], abs=0.05)
+    assert figures["c_fixed_p_ff"] == pytest.approx(FIXED["p"], abs=0.1)
+    assert figures["c_fixed_n_ff"] == pytest.approx(FIXED["n"], abs=0.1)
+
+
+def test_parasitic_from_the_move_less_its_kickback(figures):
+    assert figures["c_parasitic_ff"] == pytest.approx(EXTRA, abs=0.2)
+
+
+def test_pedestals_each_side(figures):
+    assert figures["pedestal_p_mv"] == pytest.approx(1e3 * PEDESTAL["p"], abs=1e-3)
+    assert figures["pedestal_n_mv"] == pytest.approx(1e3 * PEDESTAL["n"], abs=1e-3)
+
+
+def test_kickback_table_in_rising_order_with_sign(figures):
+    assert figures["kick_points"] == len(KICK_LEVELS)
+    levels = [figures[f"kick_vd_mv_{index}"] for index in range(len(KICK_LEVELS))]
+    assert levels == sorted(levels)
+    offset = 1e3 * (PEDESTAL["p"] - PEDESTAL["n"])
+    for index, level in enumerate(KICK_LEVELS):
+        assert levels[index] == pytest.approx(level + offset, abs=1e-3)
+        assert figures[f"kick_mv_{index}"] == pytest.approx(kick_of(level + offset), abs=1e-3)
+
+
+def test_parasitic_solve_in_both_directions():
+    capacitances = {("p", 3): 480e-15, ("n", 3): 480e-15, ("p", "mim"): 960e-15, ("n", "mim"): 960e-15}
+    for sign in (1, -1):
+        step = sign * 2 * 480 * 0.066 / (960 + 40)
+        found = blocks.parasitic(capacitances, sign * 0.066, -sign * 0.066, step)
+        assert found * 1e15 == pytest.approx(40, abs=0.01)
+    with pytest.raises(blocks.BlockError):
+        blocks.parasitic(capacitances, 0.066, -0.066, -0.06)
+    with pytest.raises(blocks.BlockError):
+        blocks.parasitic(capacitances, 0.066, -0.066, 0.2)
+
+
+def test_group_that_does_not_move_fails():
+    table = synthetic()
+    table["v(xdac_n.bottom1)"] = [0.4] * len(table["time"])
+    with pytest.raises(blocks.BlockError):
+        blocks.dac_figures(table)
+
+
+def test_printed_figure_must_appear_once_as_a_number():
+    assert blocks.printed("a\ninput_noise_mv = 0.25\n", "input_noise_mv") == 0.25
+    for log in ("", "input_noise_mv = 0.2\ninput_noise_mv = 0.3\n", "input_noise_mv = x\n"):
+        with pytest.raises(blocks.BlockError):
+            blocks.printed(log, "input_noise_mv")
+
+
+def test_missing_include_fails(tmp_path):
+    deck = tmp_path / "deck.sp"
+    deck.write_text("title\n.include absent.spice\n.end\n")
+    with pytest.raises(blocks.BlockError):
+        blocks.inlined(deck)

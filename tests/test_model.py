@@ -1,0 +1,111 @@
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import model  # noqa: E402
+
+CASES = Path(__file__).resolve().parent / "cases"
+IDEAL = CASES / "model_ideal.params"
+VR_MV = 132.3
+LSB_MV = VR_MV / 16          # with no parasitic the 1-unit group moves Vr / 16
+
+
+def centre(code):
+    return (code - 15.5) * LSB_MV
+
+
+def variant(tmp_path, changes, drop=()):
+    lines = []
+    for line in IDEAL.read_text().splitlines():
+        name = line.split(" = ")[0]
+        if name in drop:
+            continue
+        lines.append(f"{name} = {changes[name]}" if name in changes else line)
+    path = tmp_path / "variant.params"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def convert(tmp_path, parameters, levels_mv, trims=(0, 0), seed=1):
+    return model.convert(tmp_path, parameters, [model.differential(level, *trims) for level in levels_mv], seed)
+
+
+def test_ideal_model_gives_each_code_at_its_centre(tmp_path):
+    codes = list(range(32))
+    assert convert(tmp_path, IDEAL, [centre(code) for code in codes]) == codes
+
+
+def test_ideal_model_transition_between_two_codes(tmp_path):
+    edge = centre(20) - LSB_MV / 2
+    assert convert(tmp_path, IDEAL, [edge - 0.05, edge + 0.05]) == [19, 20]
+
+
+def test_offset_raises_the_trip_point(tmp_path):
+    parameters = variant(tmp_path, {"offset_mv": 3})
+    edge = centre(20) - LSB_MV / 2
+    assert convert(tmp_path, parameters, [edge + 2, edge + 4]) == [19, 20]
+
+
+def test_trim_banks_move_the_trip_point_their_own_ways(tmp_path):
+    level = centre(17)
+    assert convert(tmp_path, IDEAL, [level], trims=(8, 0)) == [16]
+    assert convert(tmp_path, IDEAL, [level], trims=(0, 8)) == [18]
+
+
+def test_group_capacitance_moves_its_transition(tmp_path):
+    # One unit too many in group 2 of the P half moves the code 12 to 11 transition.
+    parameters = variant(tmp_path, {"c_p2_ff": 300})
+    codes = convert(tmp_path, parameters, [centre(code) for code in range(32)])
+    assert codes != list(range(32))
+
+
+def test_noise_draws_repeat_with_the_seed(tmp_path):
+    parameters = variant(tmp_path, {"noise_mv": 2})
+    levels = [centre(20) - LSB_MV / 2 + 0.1] * 40
+    first = convert(tmp_path, parameters, levels, seed=5)
+    assert convert(tmp_path, parameters, levels, seed=5) == first
+    assert set(first) == {19, 20}
+
+
+@pytest.mark.parametrize("changes, drop", [
+    ({"offset_mv": "0.1x"}, ()),
+    ({}, ("c_n1_ff",)),
+    ({"kick_points": 3}, ()),
+    ({"kick_vd_mv_1": -200}, ()),
+])
+def test_bad_parameter_file_stops_the_model(tmp_path, changes, drop):
+    with pytest.raises(model.ModelError):
+        convert(tmp_path, variant(tmp_path, changes, drop), [0.0])
+
+
+def test_unknown_or_repeated_parameter_stops_the_model(tmp_path):
+    for extra in ("gain_error = 1\n", "offset_mv = 1\n"):
+        path = tmp_path / "extra.params"
+        path.write_text(IDEAL.read_text() + extra)
+        with pytest.raises(model.ModelError):
+            convert(tmp_path, path, [0.0])
+
+
+def test_missing_parameter_file_stops_the_model(tmp_path):
+    with pytest.raises(model.ModelError):
+        convert(tmp_path, tmp_path / "absent.params", [0.0])
+
+
+def test_verilator_gives_the_icarus_codes(tmp_path):
+    parameters = CASES / "model_typical.params"
+    levels = [-136 + 272 * (index + 0.5) / 400 for index in range(400)]
+    icarus = convert(tmp_path, parameters, levels, seed=3)
+    listing = tmp_path / "verilator_inputs.txt"
+    listing.write_text("".join(f"{p:.7f} {n:.7f} {tp} {tn}\n" for p, n, tp, tn in map(model.differential, levels)))
+    build = subprocess.run(["verilator", "--binary", "--timing", "-Wno-fatal", "--top-module", "model_run", "-j", "2",
+                            "--Mdir", str(tmp_path / "verilated"), "-o", "model_run", *map(str, model.SOURCES)],
+                           capture_output=True, text=True)
+    assert build.returncode == 0, build.stdout + build.stderr
+    codes = tmp_path / "verilator_codes.txt"
+    run = subprocess.run([str(tmp_path / "verilated" / "model_run"), f"+joisar_params={parameters}", "+joisar_seed=3",
+                          f"+inputs={listing}", f"+codes={codes}"], capture_output=True, text=True)
+    assert run.returncode == 0, run.stdout + run.stderr
+    assert [int(line) for line in codes.read_text().split()] == icarus
