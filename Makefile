@@ -10,11 +10,11 @@ LOGIC := build/sim/joisar_sar.vvp
 CONFIG := signoff/joisar.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all views netlists logic layout layout-plot convert wake-phases crossings test unit signoff plots clean
+.PHONY: all views netlists logic layout layout-plot flow convert wake-phases crossings test unit signoff plots clean
 
 all: views convert
 
-views: netlists logic layout
+views: netlists logic layout flow
 
 # XSCHEM NETLISTS
 netlists: $(NETLISTS)
@@ -31,6 +31,21 @@ logic: $(LOGIC)
 $(LOGIC): rtl/joisar_sar.sv
 	@mkdir -p build/sim
 	iverilog -g2012 -Wall -o $@ $<
+
+# FLOW
+# The gate netlist goes into the macro netlist as spice/joisar_sar.spice;
+# signoff compares that copy with this build. The kit's standard cells are
+# reached through a link, since a deck cannot name $PDK_ROOT.
+flow: build/flow/joisar_sar.spice build/kit/sky130_fd_sc_hd.spice
+
+build/flow/joisar_sar.spice: rtl/joisar_sar.sv $(wildcard flow/*)
+	bash flow/run.sh build/flow
+	python3 flow/netlist_spice.py build/flow/results/sky130hd/joisar_sar/base/6_final.v \
+	  --order rtl/joisar_sar.sv -o $@
+
+build/kit/sky130_fd_sc_hd.spice:
+	@mkdir -p build/kit
+	ln -sf $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice $@
 
 # LAYOUT
 layout: build/layout/joisar_comparator.gds
