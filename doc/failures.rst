@@ -328,3 +328,27 @@ with the same noise seed.
   so every later draw was shifted by one.
 - Fix: the model evaluates only on a clean rise to 1. Both simulators then
   gave the same 4,096 codes, and ``tests/test_model.py`` keeps that check.
+
+Code 3 read as 2 on the delivered netlist
+-----------------------------------------
+
+``signoff sim signoff/joisar.toml macro --corner tt``, the first run on
+``spice/joisar.spice`` with the gate netlist from the flow, gave code 2 for
+the centre of code 3 when it followed a code-31 conversion. The same
+sequence with the RTL in d_cosim gave 3.
+
+- Cause: when the comparator's clock rises its input pair kicks both top
+  plates down by about 40 mV in common mode for a nanosecond. Each top
+  plate's share of that kick depends on the on-resistance of the
+  bottom-plate switches behind it, and an NMOS switch to ``vrefp`` has less
+  gate drive and more body effect than one to ``vrefn``. Whenever the two
+  halves sit on different references the common-mode kick becomes a
+  differential one, up to 3.2 mV at 0.5 ns after the edge and 1.1 mV on
+  average over the first 2 ns, while the comparator decides. The last
+  decision of code 3 came at a residue of +3.4 mV, and 0.1 ns of timing
+  between the two logic views settled it either way.
+- Fix: the bottom-plate switches are twice as wide, and the ``vrefp`` and
+  ``vcm`` switches are 1.25 and 1.12 times as wide as the ``vrefn`` switch,
+  so that the three on-resistances match. In the same kick deck the
+  differential kick that depends on the DAC state fell to about 0.1 mV on
+  average, with peaks near 1 mV at 0.5 ns.

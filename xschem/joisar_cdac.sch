@@ -70,24 +70,24 @@ C {lab_pin.sym} 800 -1230 0 1 {name=l45 sig_type=std_logic lab=top}
 C {lab_pin.sym} 800 -1170 0 1 {name=l46 sig_type=std_logic lab=vcm}
 T {fixed} 770 -1140 0 0 0.25 0.25 {}
 T {GROUP 3} -440 -1000 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_01v8.sym} -400 -850 0 0 {name=M1 L=0.15 W=1.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -400 -850 0 0 {name=M1 L=0.15 W=2.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -380 -880 0 1 {name=l47 sig_type=std_logic lab=vrefp}
 C {lab_pin.sym} -420 -850 0 0 {name=l48 sig_type=std_logic lab=on_refp3}
 C {lab_pin.sym} -380 -820 0 1 {name=l49 sig_type=std_logic lab=bottom3}
 C {lab_pin.sym} -380 -850 0 1 {name=l50 sig_type=std_logic lab=vssa}
-T {1 um for 8 units, far inside the settling budget at ss_cold} -290 -860 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} -400 -700 0 0 {name=M2 L=0.15 W=1.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {2.5 um for 8 units; 1.25 times the vrefn switch, whose source sits 0.13 V lower, so the two on-resistances match} -290 -860 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -400 -700 0 0 {name=M2 L=0.15 W=2.24 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -380 -730 0 1 {name=l51 sig_type=std_logic lab=vcm}
 C {lab_pin.sym} -420 -700 0 0 {name=l52 sig_type=std_logic lab=on_cm3}
 C {lab_pin.sym} -380 -670 0 1 {name=l53 sig_type=std_logic lab=bottom3}
 C {lab_pin.sym} -380 -700 0 1 {name=l54 sig_type=std_logic lab=vssa}
-T {as the vrefp switch} -290 -710 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} -400 -550 0 0 {name=M3 L=0.15 W=1.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {1.12 times the vrefn switch, the same on-resistance at 0.4 V} -290 -710 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -400 -550 0 0 {name=M3 L=0.15 W=2.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -380 -580 0 1 {name=l55 sig_type=std_logic lab=vrefn}
 C {lab_pin.sym} -420 -550 0 0 {name=l56 sig_type=std_logic lab=on_refn3}
 C {lab_pin.sym} -380 -520 0 1 {name=l57 sig_type=std_logic lab=bottom3}
 C {lab_pin.sym} -380 -550 0 1 {name=l58 sig_type=std_logic lab=vssa}
-T {as the vrefp switch} -290 -560 0 0 0.2 0.2 {}
+T {2 um for 8 units: low enough that both top plates share the comparator kick in common mode} -290 -560 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} -400 -350 0 0 {name=M4 L=0.25 W=1.4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -380 -320 0 1 {name=l59 sig_type=std_logic lab=up3_b}
 C {lab_pin.sym} -420 -350 0 0 {name=l60 sig_type=std_logic lab=up3}
@@ -162,24 +162,24 @@ C {lab_pin.sym} -380 1380 0 1 {name=l105 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} -380 1350 0 1 {name=l106 sig_type=std_logic lab=vssa}
 T {minimum, off in power-down} -290 1340 0 0 0.2 0.2 {}
 T {GROUP 2} 560 -1000 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 -850 0 0 {name=M16 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 600 -850 0 0 {name=M16 L=0.15 W=1.25 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 -880 0 1 {name=l107 sig_type=std_logic lab=vrefp}
 C {lab_pin.sym} 580 -850 0 0 {name=l108 sig_type=std_logic lab=on_refp2}
 C {lab_pin.sym} 620 -820 0 1 {name=l109 sig_type=std_logic lab=bottom2}
 C {lab_pin.sym} 620 -850 0 1 {name=l110 sig_type=std_logic lab=vssa}
 T {half of group 3} 710 -860 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 -700 0 0 {name=M17 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 600 -700 0 0 {name=M17 L=0.15 W=1.12 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 -730 0 1 {name=l111 sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 580 -700 0 0 {name=l112 sig_type=std_logic lab=on_cm2}
 C {lab_pin.sym} 620 -670 0 1 {name=l113 sig_type=std_logic lab=bottom2}
 C {lab_pin.sym} 620 -700 0 1 {name=l114 sig_type=std_logic lab=vssa}
-T {as the vrefp switch} 710 -710 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 -550 0 0 {name=M18 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {half of group 3} 710 -710 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 -550 0 0 {name=M18 L=0.15 W=1.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 -580 0 1 {name=l115 sig_type=std_logic lab=vrefn}
 C {lab_pin.sym} 580 -550 0 0 {name=l116 sig_type=std_logic lab=on_refn2}
 C {lab_pin.sym} 620 -520 0 1 {name=l117 sig_type=std_logic lab=bottom2}
 C {lab_pin.sym} 620 -550 0 1 {name=l118 sig_type=std_logic lab=vssa}
-T {as the vrefp switch} 710 -560 0 0 0.2 0.2 {}
+T {half of group 3} 710 -560 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 -350 0 0 {name=M19 L=0.25 W=1.4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 -320 0 1 {name=l119 sig_type=std_logic lab=up2_b}
 C {lab_pin.sym} 580 -350 0 0 {name=l120 sig_type=std_logic lab=up2}
@@ -254,24 +254,24 @@ C {lab_pin.sym} 620 1380 0 1 {name=l165 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} 620 1350 0 1 {name=l166 sig_type=std_logic lab=vssa}
 T {minimum, off in power-down} 710 1340 0 0 0.2 0.2 {}
 T {GROUP 1} 1560 -1000 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 -850 0 0 {name=M31 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 -850 0 0 {name=M31 L=0.15 W=1.05 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 -880 0 1 {name=l167 sig_type=std_logic lab=vrefp}
 C {lab_pin.sym} 1580 -850 0 0 {name=l168 sig_type=std_logic lab=on_refp1}
 C {lab_pin.sym} 1620 -820 0 1 {name=l169 sig_type=std_logic lab=bottom1}
 C {lab_pin.sym} 1620 -850 0 1 {name=l170 sig_type=std_logic lab=vssa}
-T {minimum} 1710 -860 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 -700 0 0 {name=M32 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {twice minimum, ratios as group 3} 1710 -860 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 -700 0 0 {name=M32 L=0.15 W=0.94 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 -730 0 1 {name=l171 sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 1580 -700 0 0 {name=l172 sig_type=std_logic lab=on_cm1}
 C {lab_pin.sym} 1620 -670 0 1 {name=l173 sig_type=std_logic lab=bottom1}
 C {lab_pin.sym} 1620 -700 0 1 {name=l174 sig_type=std_logic lab=vssa}
-T {as the vrefp switch} 1710 -710 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 -550 0 0 {name=M33 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {twice minimum, ratios as group 3} 1710 -710 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 -550 0 0 {name=M33 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 -580 0 1 {name=l175 sig_type=std_logic lab=vrefn}
 C {lab_pin.sym} 1580 -550 0 0 {name=l176 sig_type=std_logic lab=on_refn1}
 C {lab_pin.sym} 1620 -520 0 1 {name=l177 sig_type=std_logic lab=bottom1}
 C {lab_pin.sym} 1620 -550 0 1 {name=l178 sig_type=std_logic lab=vssa}
-T {as the vrefp switch} 1710 -560 0 0 0.2 0.2 {}
+T {twice minimum} 1710 -560 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1600 -350 0 0 {name=M34 L=0.25 W=1.4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 -320 0 1 {name=l179 sig_type=std_logic lab=up1_b}
 C {lab_pin.sym} 1580 -350 0 0 {name=l180 sig_type=std_logic lab=up1}
@@ -346,24 +346,24 @@ C {lab_pin.sym} 1620 1380 0 1 {name=l225 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} 1620 1350 0 1 {name=l226 sig_type=std_logic lab=vssa}
 T {minimum, off in power-down} 1710 1340 0 0 0.2 0.2 {}
 T {GROUP 0} 2560 -1000 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2600 -850 0 0 {name=M46 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2600 -850 0 0 {name=M46 L=0.15 W=1.05 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2620 -880 0 1 {name=l227 sig_type=std_logic lab=vrefp}
 C {lab_pin.sym} 2580 -850 0 0 {name=l228 sig_type=std_logic lab=on_refp0}
 C {lab_pin.sym} 2620 -820 0 1 {name=l229 sig_type=std_logic lab=bottom0}
 C {lab_pin.sym} 2620 -850 0 1 {name=l230 sig_type=std_logic lab=vssa}
-T {minimum} 2710 -860 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2600 -700 0 0 {name=M47 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {as group 1} 2710 -860 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2600 -700 0 0 {name=M47 L=0.15 W=0.94 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2620 -730 0 1 {name=l231 sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 2580 -700 0 0 {name=l232 sig_type=std_logic lab=on_cm0}
 C {lab_pin.sym} 2620 -670 0 1 {name=l233 sig_type=std_logic lab=bottom0}
 C {lab_pin.sym} 2620 -700 0 1 {name=l234 sig_type=std_logic lab=vssa}
-T {as the vrefp switch} 2710 -710 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2600 -550 0 0 {name=M48 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {as group 1} 2710 -710 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2600 -550 0 0 {name=M48 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2620 -580 0 1 {name=l235 sig_type=std_logic lab=vrefn}
 C {lab_pin.sym} 2580 -550 0 0 {name=l236 sig_type=std_logic lab=on_refn0}
 C {lab_pin.sym} 2620 -520 0 1 {name=l237 sig_type=std_logic lab=bottom0}
 C {lab_pin.sym} 2620 -550 0 1 {name=l238 sig_type=std_logic lab=vssa}
-T {as the vrefp switch} 2710 -560 0 0 0.2 0.2 {}
+T {as group 1} 2710 -560 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2600 -350 0 0 {name=M49 L=0.25 W=1.4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2620 -320 0 1 {name=l239 sig_type=std_logic lab=up0_b}
 C {lab_pin.sym} 2580 -350 0 0 {name=l240 sig_type=std_logic lab=up0}
