@@ -24,17 +24,18 @@ rrefn vrefn_source vrefn 200
 rvinp vinp_source vinp 10k
 rvinn vinn_source vinn 10k
 vvinp_source vinp_source 0 pwl(0 0.838
-+ 1660n 0.838 1665n 0.962 2660n 0.962 2665n 0.850 3660n 0.850 3665n 0.942
-+ 4660n 0.942 4665n 0.918 5660n 0.918 5665n 0.890)
++ 1260n 0.838 1265n 0.962 2260n 0.962 2265n 0.850 3260n 0.850 3265n 0.942
++ 4260n 0.942 4265n 0.918 5260n 0.918 5265n 0.890)
 vvinn_source vinn_source 0 pwl(0 0.962
-+ 1660n 0.962 1665n 0.838 2660n 0.838 2665n 0.950 3660n 0.950 3665n 0.858
-+ 4660n 0.858 4665n 0.882 5660n 0.882 5665n 0.910)
++ 1260n 0.962 1265n 0.838 2260n 0.838 2265n 0.950 3260n 0.950 3265n 0.858
++ 4260n 0.858 4265n 0.882 5260n 0.882 5265n 0.910)
 
 * CLOCK, START, POWER-DOWN
+* The first start is taken 0.45 us after release, when VCM has settled.
 rpd pd_source pd 1k
 vpd pd_source 0 pwl(0 {vddd} 200n {vddd} 200.2n 0)
 vclk clk 0 pulse(0 {vddd} 50n 0.2n 0.2n 49.8n 100n)
-vstart start 0 pulse(0 {vddd} 955n 0.2n 0.2n 99.8n 1u)
+vstart start 0 pulse(0 {vddd} 555n 0.2n 0.2n 99.8n 1u)
 
 * ACCURACY
 * At ngspice's default trtol of 7 the gate netlist's edges let the step
@@ -49,7 +50,7 @@ xmacro vinp vinn vrefp vrefn clk start pd 0 0 0 0 0 0 0 0 data4 data3 data2 data
 .control
 save v(valid) v(data4) v(data3) v(data2) v(data1) v(data0) v(xmacro.sample) v(xmacro.comp_clk)
 + v(vinp_source) v(vinn_source) v(xmacro.xcore.top_p) v(xmacro.xcore.top_n)
-tran 0.5n 6.8u
+tran 0.5n 6.4u
 set wr_singlescale
 set wr_vecnames
 wrdata macro.txt v(valid) v(data4) v(data3) v(data2) v(data1) v(data0) v(xmacro.sample) v(xmacro.comp_clk)

@@ -87,15 +87,17 @@ First review
        the wake-up figure could not be measured.
      - breaks function
      - One-cycle pulse in cycle 6 of every conversion.
-     - ``wake`` (a steady input), ``convert``. The logic bench with a
-       repeated-code case is not built yet and is listed in
-       ``signoff/pending``.
+     - ``wake`` (a steady input), ``convert``, and the repeated-code case
+       of the logic bench (``logic_bench``).
    * - 9
      - Planted faults rerun their rows at every corner and sample, so a
        fault caught by ``dnl`` or the trim rows costs 30 to 40 CPU-minutes.
      - costs the CI time aim
      - Faults aimed at short rows: a DAC fault at ``codes_typical``, the
-       layout fault at LVS, the logic fault at ``logic_bench``.
+       layout fault at LVS, the logic fault at ``logic_bench``. The fault
+       that must move a figure of the model can only be caught by ``dnl``
+       or ``model_agreement``; a unit on the wrong group moves both views
+       alike, so it is aimed at ``dnl`` and costs its 60 model runs.
      - CI wall time, printed by ``.ci/run``.
    * - 10
      - The plain flipped voltage follower cannot output 0.9 V from these
@@ -145,15 +147,17 @@ Second review
        ``convert`` bench repeats code 17 with ``trim_p`` = 8 and code 14
        with ``trim_n`` = 8.
      - Project rows ``trim_p_direction`` and ``trim_n_direction`` on
-       transistors. The model's half waits for the model.
+       transistors, and ``model_trim_p_direction`` and
+       ``model_trim_n_direction`` on the model in the ``agree`` bench.
    * - 3
      - The delivered macro netlist, joining the core to the gate netlist
        of the logic, is never simulated, so a reversed bus in it would go
        unseen.
      - breaks function
      - A project row at tt running code-centre conversions on
-       ``joisar.spice`` itself, once the flow writes the gate netlist.
-     - Not built yet, listed in ``signoff/pending``.
+       ``joisar.spice`` itself, with the gate netlist from the flow.
+     - Project row ``macro_codes``: codes 0, 31, 3, 26, 20 and 13, whose
+       low nibbles but the first two read differently backwards.
    * - 4
      - In ascending order the largest input step is 7 codes, so a weak
        boost (τ = 120 ns) leaves 2 mV of tracking error and passes, while
@@ -206,9 +210,13 @@ comparator was drawn, or with it.
        kept: the spread bends the transfer by about 0.3 mV (0.04 LSB) at
        every corner, far inside the code-centre margin, and holding the
        tail during precharge would cost static current or a new kick at
-       the sampling edge. The model is to carry the spread.
+       the sampling edge. The model carries the spread through the
+       comparator's kickback, which the model bench measures at ten
+       levels (Design failures, "Top-plate step taken without the
+       comparator running").
      - Project row ``top_plate_step_spread`` (at most 2 %). ``dac`` prints
-       the non-MIM share for the moves up and down.
+       the non-MIM share for the moves up and down. ``model_agreement``
+       holds the model's codes to the transistors'.
    * - 3
      - A whole-circuit deck stopped with "Timestep too small" at 1.8 us, a
        falling clock edge, at a 0.05 ns maximum step (tt and ss_cold).
@@ -237,3 +245,80 @@ comparator was drawn, or with it.
      - ``make wake-phases``, recorded in the datasheet. The ``wake_up``
        row and project row ``vcm_at_first_sample`` hold the 0.45 us phase
        in CI.
+
+Review of the model, the logic and the delivered netlist
+--------------------------------------------------------
+
+The model, its block simulations, the logic bench, the flow and the
+delivered netlist were reviewed against the first build by running short
+decks of each block in its conversion context. These cases came out of it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 12 26 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - A DAC bench with the comparator never clocked gives an 8-unit step
+       of 63.85 mV at tt, while in a conversion the step is 63.32 mV near
+       mid-scale and the 4-unit step 31.63 mV. A model built on it would
+       carry a 0.8 % gain error and none of the step's growth toward full
+       scale.
+     - moves the model's transitions by up to 1 mV
+     - The model's deck moves the group after an evaluation, takes the
+       kickback over one comparator cycle at ten levels, and the model
+       applies it at each evaluation.
+     - ``model_agreement`` at every corner. ``tests/test_blocks.py`` holds
+       the deck's reading to a known answer.
+   * - 2
+     - ngspice draws mismatch in the order that a deck sets out its
+       devices, so a mismatch sample's comparator in the noise deck is not
+       the one that the offset search measured. In 6 of 20 samples at tt
+       the noise deck's 1 mV overdrive lay on the wrong side of its offset,
+       and it stopped or printed 0 mV.
+     - a model row fails on a good design, or takes zero noise
+     - The model's noise comes from the noise deck without mismatch, as
+       the noise row's does. A noise figure that is not positive stops the
+       bench.
+     - ``dnl`` over 20 samples at every corner.
+   * - 3
+     - The comparator's clock edge kicks both top plates down by about
+       40 mV in common mode. NMOS bottom-plate switches to ``vrefp`` have
+       less gate drive than those to ``vrefn``, so when the halves sit on
+       different references the kick becomes differential: 3.2 mV at
+       0.5 ns after the edge and 1.1 mV on average over the first 2 ns,
+       with the DAC in the state of code 3's fourth decision.
+     - costs most of the code-centre margin in some DAC states
+     - The bottom-plate switches are twice as wide, and the ``vrefp`` and
+       ``vcm`` switches 1.25 and 1.12 times the ``vrefn`` switch, so the
+       on-resistances match. The state-dependent part fell to about
+       0.1 mV on average.
+     - ``codes`` and ``macro_codes``, which converts code 3 after code 31.
+   * - 4
+     - At ngspice's default truncation-error control the gate netlist of
+       the delivered macro decided a residue of +3.4 mV the wrong way and
+       gave code 2 for the centre of code 3. With a 0.1 ns maximum step,
+       or trtol = 1, it gave 3.
+     - a chip team's simulation of the delivered view gives wrong codes
+     - The ``macro`` deck sets trtol = 1, and the datasheet says so under
+       Simulating the macro.
+     - ``macro_codes``.
+   * - 5
+     - Left to itself, the stock flow buffers every port, ``comp_clk``
+       among them, with clkdlybuf4s15_1, a delay cell with slow edges.
+     - a slow comparator clock edge in the delivered netlist
+     - ``flow/config.mk`` names buf_2 for the port buffers.
+     - ``logic_slack``, ``macro_codes``.
+   * - 6
+     - OpenSTA makes no clock-gating check on the gate that forms
+       ``comp_clk``, so its ``evaluate`` enable is not timed by the flow.
+     - a glitch on ``comp_clk`` would go unseen by timing
+     - None in the logic: ``evaluate`` changes on the falling edge of
+       ``clk``, while the gate's other input is low. The datasheet states
+       the gap.
+     - The logic bench counts five ``comp_clk`` pulses in every
+       conversion; ``macro_codes`` on the gate netlist.
