@@ -37,11 +37,13 @@ vpd pd_source 0 pwl(0 {vddd} 200n {vddd} 200.2n 0)
 vclk clk 0 pulse(0 {vddd} 50n 0.2n 0.2n 49.8n 100n)
 vstart start 0 pulse(0 {vddd} 555n 0.2n 0.2n 99.8n 1u)
 
-* ACCURACY
+* ACCURACY AND SPEED
 * At ngspice's default trtol of 7 the gate netlist's edges let the step
 * grow through the comparator's first nanoseconds, and a decision 3.4 mV
-* from its trip point came out wrong. trtol = 1 resolves it.
+* from its trip point came out wrong. trtol = 1 resolves it. KLU takes a
+* third off the run time of this deck; it serves transients only.
 .options trtol=1
+.options klu
 
 * MACRO
 xmacro vinp vinn vrefp vrefn clk start pd 0 0 0 0 0 0 0 0 data4 data3 data2 data1 data0 valid
