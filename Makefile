@@ -3,6 +3,8 @@ PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 PDK ?= sky130A
 export PDK
+FLOW_HOME ?= /opt/orfs/flow
+export FLOW_HOME
 
 CELLS := joisar_bootstrap joisar_cdac joisar_comparator joisar_cmgen
 NETLISTS := $(CELLS:%=build/xschem/%.spice)

@@ -46,9 +46,7 @@ def main():
         print(f"agree: environment not set: {error}", file=sys.stderr)
         return 2
     try:
-        figures = blocks.parameters(folder, environment)
-        parameters = folder / "joisar.params"
-        blocks.write_parameters(parameters, figures, f"corner {os.environ.get('SIGNOFF_CORNER', '?')}, seed {seed}")
+        parameters, _ = model.block_parameters(folder, environment, os.environ, seed)
         records = transistor_records(folder, environment, vddd)
         inputs = [model.differential(one["input_mv"], one["trim_p"], one["trim_n"]) for one in records]
         results = compare(records, model.convert(folder, parameters, inputs, seed))

@@ -84,20 +84,18 @@ def toml_table(header, table):
     return "\n".join(lines) + "\n"
 
 
-def benches_of(config):
-    return {bench["name"] for bench in config["bench"]}
+def planned_benches():
+    return {bench for bench, _ in plan()}
 
 
-def crossing_rows(limits, config):
-    """Locked rows of the benches run here, held at every crossing."""
-    benches = benches_of(config)
-    rows = []
-    for row in limits["spec"]:
+def crossing_rows(rows, benches):
+    """Rows of the benches run here, held at every crossing."""
+    kept = []
+    for row in rows:
         if row["name"] in SKIPPED_ROWS or row["figure"].split(".")[0] not in benches:
             continue
-        row = {key: value for key, value in row.items() if key not in ("corners", "reason")}
-        rows.append(row)
-    return rows
+        kept.append({key: value for key, value in row.items() if key not in ("corners", "reason")})
+    return kept
 
 
 def write_config(path):
@@ -120,8 +118,9 @@ def write_config(path):
             parts += [toml_table(f"[[{key}]]", item) for item in value]
         elif key not in scalars:
             raise CrossingError(f"{CONFIG}: no TOML form for {key}")
-    parts += [toml_table("[[spec]]", row) for row in crossing_rows(limits, config)]
-    parts += [toml_table("[[spec]]", row) for row in config.get("spec", [])]
+    benches = planned_benches()
+    parts += [toml_table("[[spec]]", row) for row in crossing_rows(limits["spec"], benches)]
+    parts += [toml_table("[[spec]]", row) for row in crossing_rows(config.get("spec", []), benches)]
 
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text("\n".join(parts))
@@ -255,7 +254,10 @@ def write_summary(results, figures, errors, prefix=""):
 def main():
     parser = argparse.ArgumentParser(description="run the benches at the crossings of the corners")
     parser.add_argument("--only", nargs="*", metavar="BENCH.CROSSING", help="a few runs of the plan")
+    parser.add_argument("--jobs", type=int, default=JOBS, help=f"runs at a time (default {JOBS})")
     args = parser.parse_args()
+    if args.jobs < 1:
+        raise CrossingError("--jobs must be at least 1")
 
     config_path = OUT / "joisar_crossings.toml"
     write_config(config_path)
@@ -266,7 +268,7 @@ def main():
         if len(runs) != len(args.only):
             raise CrossingError(f"not in the plan: {sorted(set(args.only) - {f'{b}.{c}' for b, c in runs})}")
 
-    with ThreadPoolExecutor(max_workers=JOBS) as pool:
+    with ThreadPoolExecutor(max_workers=args.jobs) as pool:
         done = list(pool.map(lambda item: (item, run(config_path, *item)), runs))
 
     results, figures, errors = [], {}, []

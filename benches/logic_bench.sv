@@ -176,9 +176,8 @@ module logic_bench;
   // Start is raised at a falling edge, so edge 0 is the next rising edge.
   // The code is read in the middle of cycle 6, and the task returns at the
   // falling edge before edge 10, ready for the next start.
-  task automatic convert(real input_mv, output int code);
+  task automatic start_and_read(string which, output int code);
     int valids;
-    set_input(input_mv);
     @(negedge clk);
     start = 1'b1;
     valids = valid_pulses;
@@ -188,7 +187,12 @@ module logic_bench;
     #25;
     code = valid === 1'b1 ? int'(data) : -1;
     repeat (3) @(negedge clk);
-    if (valid_pulses - valids != 1) fail($sformatf("%0d valid pulses for one start", valid_pulses - valids));
+    if (valid_pulses - valids != 1) fail($sformatf("%0d valid pulses for %s", valid_pulses - valids, which));
+  endtask
+
+  task automatic convert(real input_mv, output int code);
+    set_input(input_mv);
+    start_and_read("one start", code);
   endtask
 
   function automatic real zone_start(int k);
@@ -222,20 +226,10 @@ module logic_bench;
 
   // Releases pd at a falling edge and raises start for the third rising edge after it.
   task automatic release_and_start(real input_mv, output int code);
-    int valids;
     pd = 1'b0;
     repeat (2) @(posedge clk);
     set_input(input_mv);
-    @(negedge clk);
-    start = 1'b1;
-    valids = valid_pulses;
-    @(negedge clk);
-    start = 1'b0;
-    repeat (LOAD) @(posedge clk);
-    #25;
-    code = valid === 1'b1 ? int'(data) : -1;
-    repeat (3) @(negedge clk);
-    if (valid_pulses - valids != 1) fail($sformatf("%0d valid pulses for the first start", valid_pulses - valids));
+    start_and_read("the first start", code);
   endtask
 
   initial begin

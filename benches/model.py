@@ -48,6 +48,14 @@ def differential(input_mv, trim_p=0, trim_n=0):
     return (COMMON_MODE + half, COMMON_MODE - half, trim_p, trim_n)
 
 
+def block_parameters(folder, environment, variables, seed):
+    """Runs the block simulations and writes the model's parameter file; returns its path and figures."""
+    figures = blocks.parameters(folder, environment)
+    path = folder / "joisar.params"
+    blocks.write_parameters(path, figures, f"corner {variables.get('SIGNOFF_CORNER', '?')}, seed {seed}")
+    return path, figures
+
+
 def seed_from(variables):
     text = variables.get("SIGNOFF_SEED", "")
     return int(text) if text.strip() else 1
@@ -62,9 +70,7 @@ def main():
         print(f"model: environment not set: {error}", file=sys.stderr)
         return 2
     try:
-        figures = blocks.parameters(folder, environment)
-        parameters = folder / "joisar.params"
-        blocks.write_parameters(parameters, figures, f"corner {os.environ.get('SIGNOFF_CORNER', '?')}, seed {seed}")
+        parameters, figures = block_parameters(folder, environment, os.environ, seed)
         inputs = [differential(level) for level in linearity.ramp(RAMP_POINTS, -RAMP_MV, RAMP_MV)]
         dnl, inl = linearity.linearity(convert(folder, parameters, inputs, seed))
     except (blocks.BlockError, linearity.LinearityError, ModelError) as error:

@@ -32,57 +32,10 @@ if (( status != 0 )); then
 fi
 
 # FIGURES
-# Slack comes from reports/.../6_corner_slack.rpt, written by corner_slack.tcl
-# in the flow's final report step on the routed design with its extracted
+# Slack comes from 6_corner_slack.rpt, written by corner_slack.tcl in the
+# flow's final report step on the routed design with its extracted
 # parasitics: worst setup and hold at the slow and the fast corner, in ns.
-# Violations come from the detailed router's metrics (logs/.../5_2_route.json).
-python3 - "$out/reports/sky130hd/joisar_sar/base" "$out/logs/sky130hd/joisar_sar/base" "$wall" <<'EOF'
-import json
-import math
-import sys
-from pathlib import Path
-
-reports, logs, wall = Path(sys.argv[1]), Path(sys.argv[2]), int(sys.argv[3])
-
-
-def fail(message):
-    print(f"flow figures: {message}", file=sys.stderr)
-    sys.exit(1)
-
-
-slack = {}
-try:
-    lines = (reports / "6_corner_slack.rpt").read_text().splitlines()
-except OSError as error:
-    fail(str(error))
-for line in lines:
-    words = line.split()
-    if len(words) != 3 or words[1] not in ("setup", "hold"):
-        fail(f"unreadable line in 6_corner_slack.rpt: '{line}'")
-    try:
-        value = float(words[2])
-    except ValueError:
-        fail(f"unreadable slack in 6_corner_slack.rpt: '{line}'")
-    # OpenSTA gives 1e30 where nothing is constrained.
-    if not math.isfinite(value) or abs(value) >= 1e9:
-        fail(f"no constrained path behind '{line}'")
-    slack[(words[0], words[1])] = value
-wanted = [(corner, check) for corner in ("slow", "fast") for check in ("setup", "hold")]
-missing = [f"{corner} {check}" for corner, check in wanted if (corner, check) not in slack]
-if missing:
-    fail(f"6_corner_slack.rpt lacks {', '.join(missing)}")
-
-try:
-    metrics = json.loads((logs / "5_2_route.json").read_text())
-    violations = metrics["detailedroute__route__drc_errors"]
-except (OSError, ValueError, KeyError) as error:
-    fail(f"no violation count in 5_2_route.json ({error!r})")
-if not isinstance(violations, int) or violations < 0:
-    fail(f"unreadable violation count {violations!r}")
-
-for corner, check in wanted:
-    print(f"{check}_slack_{corner}_ns = {slack[(corner, check)]:.4f}")
-print(f"wall_time_s = {wall}")
-print(f"worst_slack_ns = {min(slack[key] for key in wanted):.4f}")
-print(f"route_violations = {violations}")
-EOF
+# Violations come from the detailed router's metrics (5_2_route.json).
+echo "wall_time_s = $wall"
+python3 "$root/flow/figures.py" "$out/reports/sky130hd/joisar_sar/base/6_corner_slack.rpt" \
+    "$out/logs/sky130hd/joisar_sar/base/5_2_route.json"

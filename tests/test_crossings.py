@@ -106,9 +106,15 @@ def test_rows_hold_at_every_crossing():
         {"name": "active_power", "figure": "power.vdda_power_uw", "max": 40, "corners": ["tt"], "reason": "r"},
         {"name": "dnl", "figure": "model.dnl_lsb", "max": 0.25},
     ]}
-    config = {"bench": [{"name": "convert"}, {"name": "power"}]}
-    assert crossings.crossing_rows(limits, config) == [
+    assert crossings.crossing_rows(limits["spec"], {"convert", "power"}) == [
         {"name": "active_power", "figure": "power.vdda_power_uw", "max": 40}]
+
+
+def test_project_rows_of_unplanned_benches_are_left_out():
+    rows = [{"name": "macro_codes", "figure": "macro.codes_exact", "min": 6, "corners": ["tt"], "reason": "r"},
+            {"name": "tracking", "figure": "sampling.tracking_error_mv", "max": 0.1}]
+    assert crossings.crossing_rows(rows, crossings.planned_benches()) == [
+        {"name": "tracking", "figure": "sampling.tracking_error_mv", "max": 0.1}]
 
 
 def test_toml_values():
