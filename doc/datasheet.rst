@@ -33,6 +33,12 @@ at 0.4 V the NMOS bottom-plate switches keep about 1.15 V of gate drive at
 supply. The buffer is a flipped voltage follower whose follower Vgs is
 cancelled by a matched level-shift device.
 
+The comparator's clock edge kicks both top plates by about 40 mV in
+common mode for a nanosecond. So that the kick stays common-mode whatever
+the DAC holds, the bottom-plate switches to ``vrefp``, VCM and ``vrefn``
+are 1.25, 1.12 and 1 times as wide, which matches their on-resistances at
+the three levels.
+
 The comparator is a double-tail latch. Its first stage discharges the
 precharged nodes ``di_p`` and ``di_n``, and its second stage regenerates
 once they have fallen. A NOR set-reset latch, which holds on (0,0) while the
@@ -224,13 +230,23 @@ it was trimmed. From 0.45 us after release VCM is within 3 mV at every
 corner, and this is the phase that the ``wake_up`` row and the project row
 ``vcm_at_first_sample`` hold in CI.
 
+.. figure:: wake.png
+
+   VCM and ``valid`` after power-down release at tt, with the first
+   ``start`` 0.45 us after release, from the ``wake`` run of the CI run
+   named under Performance. CM generator and DAC as schematics,
+   comparator from its extracted layout. Drawn by ``doc/plots.py``.
+
 Performance
 -----------
 
 Figures from one ``.ci/run`` on a clean clone on 2026-12-22, which ran
 ``signoff run`` whole on ``signoff/joisar.toml`` and on
 ``signoff/joisar_comparator.toml``. The comparator is simulated from its
-extracted layout (capacitance only) in every row. The bootstrap switches,
+extracted layout (capacitance only) in every row. The model's rows come from
+the real-number model, on parameters that block simulations in the same run
+gave at the same corner and mismatch sample; the model's agreement row
+compares it with the whole circuit on transistors. The bootstrap switches,
 the DAC halves and the CM generator are not drawn yet and are simulated from
 their schematics, with junction areas from the kit's symbols and estimated
 wire loads on the top plates and VCM. The noise figure is an estimate from
@@ -294,6 +310,21 @@ wire loads on the top plates and VCM. The noise figure is an estimate from
      - 69.2
      - 70.8
      - 65.5
+   * - Model codes equal to transistor codes
+     - 10 of 10
+     - 10
+     - 10
+     - 10
+   * - DNL on the model, worst of 20 samples (LSB)
+     - 0.25 max
+     - 0.125
+     - 0.105
+     - 0.128
+   * - INL on the model, worst of 20 samples (LSB)
+     -
+     - 0.108
+     - 0.088
+     - 0.130
 
 The drawn comparator has no DRC error in the kit's KLayout deck or in
 Magic's full rules, and its extraction matches the schematic.
@@ -314,30 +345,164 @@ wiring (Design failures, "Slow decision on the drawn comparator").
 .. figure:: conversion.png
 
    Top-plate differential voltage during the conversion of +44 mV at tt,
-   from the ``convert`` run of the same run. Drawn by ``doc/plots.py``. The
-   small steps at each evaluation come from the comparator's input
-   capacitance, which grows as the precharged nodes fall and scales the
-   residue by about 4 % without changing its sign.
+   from the ``convert`` run of the same run, with the comparator from its
+   extracted layout and the other blocks as schematics. Drawn by
+   ``doc/plots.py``. The small steps at each evaluation come from the
+   comparator's input capacitance, which grows as the precharged nodes fall
+   and scales the residue by about 4 % without changing its sign.
 
 Transfer nonlinearity
 ---------------------
 
-The comparator's input pair sits near threshold in precharge with its tail
-floating, so the capacitance it adds to each top plate depends on the
-top-plate voltage. The 8-unit step on the top plates therefore grows
-toward full scale. Over the ten conversions of the ``convert`` runs of the
-same CI run it spans 63.34 to 64.21 mV at tt (1.36 %), 63.66 to 64.47 mV at
-ss_cold (1.26 %) and 62.95 to 63.90 mV at ff_hot (1.49 %). A project row
-holds this spread under 2 %.
+The 8-unit step on the top plates grows toward full scale. Over the ten
+conversions of the ``convert`` runs of the same CI run it spans 63.34 to
+64.21 mV at tt (1.37 %), 63.66 to 64.48 mV at ss_cold (1.27 %) and 62.95
+to 63.90 mV at ff_hot (1.51 %). A project row holds this spread under 2 %.
+Most of it comes from the comparator's kickback. Over one clock cycle an
+evaluation moves the top-plate difference toward zero in proportion to it,
+by about 0.6 mV at 120 mV at tt, so the first step after a full-scale
+sample is the longest. Once the comparator has run, its input pair also
+holds about 1 % more capacitance on each top plate than before the first
+clock.
 
-The spread bends the transfer. A top-plate capacitance that varies with
-the square or the magnitude of the top-plate voltage, fitted to the ten
-steps of each ``convert`` run of the same CI run, puts the largest
-end-point nonlinearity at 0.27 to 0.35 mV (about 0.04 LSB) at every
-corner, near the ±64 mV transitions, with the outer transitions at ±119.0
-to ±120.3 mV. The fit leaves residuals of up to 0.14 mV, because the
-comparator's kickback also depends on the previous decision. It is not one
-of the project's benches, so these figures are estimates.
+The real-number model carries both, from the ``model`` bench's block
+simulations, and gives the DNL and INL below over a 4,096-point ramp. Over
+the 20 mismatch samples of each corner the largest DNL is 0.125 LSB at tt,
+0.105 LSB at ss_cold and 0.128 LSB at ff_hot, and the largest INL 0.108,
+0.088 and 0.130 LSB. The largest DNL sits at code 15, beside the sign
+transition, and comes from the kickback rather than from the mismatch of
+the MIM units: without mismatch the model gives 0.099 LSB at tt (project
+row ``model_dnl_typical``).
+
+.. figure:: transfer.png
+
+   Transfer, DNL and INL on the model at tt for the mismatch sample with
+   the largest DNL of the 20, from the ``model`` runs of the same run.
+   Drawn by ``doc/plots.py``.
+
+Real-number model
+-----------------
+
+``model/joisar.sv`` is a real-number SystemVerilog model of the macro for
+the chip team's own simulations. It has the macro's ports, with ``real``
+for the analog ones, and instantiates the delivered SAR control,
+``rtl/joisar_sar.sv``, so the model and the logic are one. It runs in
+Icarus Verilog 13 (``iverilog -g2012``) and in Verilator 5 (``--binary
+--timing``), and with one seed both give the same codes over a 400-point
+ramp (``tests/test_model.py``).
+
+The model works on the two top plates as charge sharing:
+
+- When ``sample`` falls, each top plate holds its input plus the switch's
+  pedestal.
+- A bottom plate that moves by dV while the switch is open moves its top
+  plate by dV C_group / C_total. C_total is the sum of the four groups,
+  the fixed unit and the top-plate parasitic of that half. On the P half
+  ``up[k]`` puts group k on ``vrefp`` and ``dn[k]`` on ``vrefn``, and the N
+  half takes them the other way round. VCM is the midpoint of the
+  references.
+- On each rising edge of ``comp_clk`` the comparator sets ``comp_p`` when
+  the top-plate difference plus a Gaussian noise sample exceeds the trip
+  point, offset + trim_p step_p - trim_n step_n. The decision holds
+  through precharge, as the NOR latch does.
+- Each evaluation then moves the top plates by the kickback measured at
+  that differential voltage, interpolated between ten levels. This
+  carries the growth of the 8-unit step toward full scale.
+- With either supply outside 1.62 to 1.98 V, or a trim bit unknown, the
+  decision is unknown.
+
+The model reads its parameters from a file named by
+``+joisar_params=FILE``, and ``+joisar_seed=N`` seeds the noise (default 1).
+A missing, repeated, unknown or unreadable parameter stops the simulation.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Meaning
+     - Taken from
+   * - ``offset_mv``
+     - trip point with both banks at code 0
+     - offset search on the comparator, as in the ``trim`` bench
+   * - ``trim_p_step_mv``, ``trim_n_step_mv``
+     - trip-point shift per code of each bank (a full-code search over 15)
+     - two more offset searches, at ``trim_p`` = 15 and ``trim_n`` = 15
+   * - ``noise_mv``
+     - input-referred rms noise
+     - the ``noise`` deck, an estimate from ``.noise``, without mismatch
+   * - ``c_p3_ff`` to ``c_n0_ff``, ``c_fixed_p_ff``, ``c_fixed_n_ff``
+     - each group's and each fixed unit's capacitance
+     - charge drawn while tracking as each group and then VCM moves
+   * - ``c_parasitic_ff``
+     - top-plate capacitance that is not MIM, once the comparator has run
+     - the 8-unit move after an evaluation, less that cycle's kickback
+   * - ``pedestal_p_mv``, ``pedestal_n_mv``
+     - top plate less input after the sampling edge
+     - the sampling events of the same deck
+   * - ``kick_points``, ``kick_vd_mv_N``, ``kick_mv_N``
+     - top-plate difference and its change over one comparator cycle
+     - one evaluation at each of ten levels from -120 to +120 mV
+
+The ``model`` bench (``benches/model.py``) simulates the comparator, both
+DAC halves and their sampling switches through signoff at a corner and
+mismatch sample, writes this file (``joisar.params`` in its run folder)
+and runs the model over a 4,096-point ramp from -136 to +136 mV. The
+deck is ``benches/capacitance.sp``, and the comparator is the extracted
+layout. ``tests/cases/model_typical.params`` is such a file from the tt
+run of mismatch sample 1.
+
+The model leaves out tracking error, DAC settling, the wake-up of VCM and
+the boost capacitors, leakage in the hold, and the dependence of the
+kickback on the previous decision. Its first 8-unit step falls about
+0.2 mV short of the transistors' at full scale, because the kickback's
+recovery during precharge depends on where the DAC has moved the plates.
+
+SAR control
+-----------
+
+``rtl/joisar_sar.sv`` is the only logic. It is checked by a self-checking
+testbench around the real-number model and by a reset test, both in
+Icarus (``benches/logic_bench.sv``, ``benches/reset_test.sv``, run by
+``benches/logic.py``), with the parameters in
+``tests/cases/model_typical.params``.
+
+- The logic bench first finds the model's own transition levels with a
+  0.01 mV ramp, then converts 400 seeded random inputs and counts any code
+  that the transfer does not allow. Inputs within three noise sigmas of a
+  transition may give either neighbour. It also checks a repeated code
+  (``valid`` in every conversion), ``start`` held for two cycles, a second
+  ``start`` during a conversion, a ``start`` on the first or second edge
+  after release, ``pd`` during a conversion and its release, and 5,000
+  idle cycles, and on every conversion one ``valid`` cycle in cycle 6,
+  five ``comp_clk`` pulses, stable ``data`` under ``valid``, and ``up[k]``
+  and ``dn[k]`` never both high.
+- The reset test starts with every input unknown but ``clk``, raises
+  ``pd``, and counts output bits of ``joisar_sar`` and of the model that
+  are x or z while ``pd`` is high and after its release.
+
+The SAR control goes through the stock OpenROAD flow for sky130hd by one
+script, ``flow/run.sh``, with ``flow/config.mk`` and the SDC
+``flow/joisar_sar.sdc``. The flow repairs and times it at the kit's slow
+(ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners, with a
+5 % derate, 0.2 ns of setup uncertainty and 0.05 ns of hold uncertainty on
+the 10 MHz ``clk``. Every port is buffered by a buf_2, the inputs are
+driven by an inv_2 and every output carries 20 fF. ``start`` and the
+outputs keep 20 ns of the cycle for the wiring to the core, and
+``comp_p`` and ``comp_n`` arrive within 10 ns of the rising ``comp_clk``.
+``pd`` is asynchronous, with a 10 ns bound to the presets and clears and no
+hold check.
+
+In the same CI run the routed block of 145 cells (64.9 by 64.9 um) has
+no violation left after detailed routing. Its worst setup slack is
+9.92 ns at the slow corner and 9.96 ns at the fast one, bound by the 10 ns
+limit on ``pd``, and its worst hold slack is 0.211 ns slow and 0.097 ns
+fast, a removal check from the synchronised reset. The logic bench reports
+no failure and the reset test no unknown output.
+
+OpenSTA does not make a clock-gating check on the gate that forms
+``comp_clk``, so the ``evaluate`` enable into it is not timed. It changes
+on the falling edge of ``clk``, while ``clk`` is low, and the logic bench
+counts five ``comp_clk`` pulses in every conversion.
 
 Crossings of the corners
 ------------------------
@@ -461,6 +626,20 @@ the code by one or two codes in the stated direction everywhere.
 Simulating the macro
 --------------------
 
+- ``spice/joisar.spice`` is the macro, ``joisar``, with the ports of the
+  table above. It includes ``joisar_core.spice`` and the gate netlist
+  ``joisar_sar.spice``, which ``flow/netlist_spice.py`` writes from the
+  flow's final netlist, and calls the cells of sky130_fd_sc_hd, whose SPICE
+  the user includes from the kit
+  (``libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice``). The project row
+  ``macro_codes`` converts codes 0, 31, 3, 26, 20 and 13 on it at tt, and
+  all six come out exact.
+- Run it with ``.options trtol=1``, or a maximum step of 0.1 ns. At
+  ngspice's default the gate netlist gave code 2 for the centre of code 3
+  after a code-31 conversion, with the comparator deciding a residue of
+  +3.4 mV the wrong way (Design failures, "Code 3 read as 2 on the
+  delivered netlist"). ``.options klu`` takes a third off its run time.
+
 - The logic pins of the co-simulated logic are driven and loaded by kit
   inverters, and the bridges and ``d_cosim`` delay by 1 ps. With bare
   bridges and 1 ns delays, ngspice stopped at a clock edge with "timestep
@@ -476,6 +655,9 @@ Not yet verified
 
 - Only the comparator is drawn. The bootstrap switches, the DAC halves and
   the CM generator are judged on their schematics.
-- The real-number model, the DNL over a 4,096-point ramp, the model's
-  agreement with the transistors, the logic bench, the reset test and the
-  OpenROAD flow of the logic are not built yet.
+- The corners' crossings were run before the bottom-plate switches were
+  widened (see Crossings of the corners). The blocks that the switches
+  touch have not been run at the crossings since.
+- The real-number model leaves out tracking, settling, wake-up and the
+  kickback's dependence on the previous decision, as listed under
+  Real-number model.

@@ -352,3 +352,18 @@ sequence with the RTL in d_cosim gave 3.
   so that the three on-resistances match. In the same kick deck the
   differential kick that depends on the DAC state fell to about 0.1 mV on
   average, with peaks near 1 mV at 0.5 ns.
+
+The delivered netlist still gave code 2 after that fix, and a sweep of the
+input put its last decision's trip point at +4.1 mV, while the same
+sequence with the RTL in d_cosim tripped at -0.1 mV.
+
+- Cause: the simulator, not the circuit. At ngspice's default trtol of 7
+  the time step grows through the comparator's first nanoseconds, and with
+  the gate netlist's many edges the first stage's small difference was lost.
+  The same run at a 0.1 ns maximum step, or with trtol = 1, gave code 3,
+  and the same run ended 0.2 us earlier decided the other way.
+- Fix: the ``macro`` deck sets trtol = 1 (and KLU, which takes a third off
+  its run time). The datasheet gives the setting under Simulating the
+  macro. The d_cosim decks keep the default. Their trip point in the same
+  sweep, run at tt only, was the -0.1 mV above, and they were not rerun
+  with trtol = 1.

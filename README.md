@@ -42,29 +42,45 @@ conversion. The datasheet is `doc/datasheet.rst`.
 
 ## Results
 
-| row | limit | tt | ss_cold | ff_hot |
-| --- | --- | --- | --- | --- |
-| residual offset after trim, worst of 20 samples | ≤ 1.5 mV | 0.73 | 0.48 | 0.85 |
-| pre-trim offset sigma, 20 samples | ≤ 3 mV | 2.19 | 2.33 | 2.31 |
-| trim range, smallest of 20 samples | ≥ 12 mV | 19.7 | 15.7 | 23.9 |
-| trim headroom, smallest of 20 samples | ≥ 0 mV | 15.4 | 11.4 | 19.4 |
-| comparator noise, estimate from .noise | ≤ 0.6 mV rms (stretch 0.4) | 0.27 | 0.22 | 0.34 |
-| decision time at 1 mV (stretch) | ≤ 5 ns at ss_cold | | 4.20 | |
-| exact codes at the ten code centres | 10 of 10 | 10 | 10 | 10 |
-| wake-up | ≤ 2 us | 1.05 | 1.05 | 1.05 |
-| power-down current on vdda | ≤ 200 nA at ff_hot | | | 1.42 |
-| active power on vdda at 1 MS/s | ≤ 40 uW at tt | 14.6 | | |
-| CM buffer phase margin | ≥ 45 deg | 69.2 | 70.8 | 65.5 |
-| VCM error at the first sampling edge (project row) | ±20 mV | -2.4 | 2.7 | 0.5 |
-| top-plate CM shift at the last decision (project row) | ±30 mV | -2.2 | -1.1 | -3.4 |
-| tracking error after a full-scale step (project row) | ≤ 0.1 mV | 0.002 | 0.018 | 0.002 |
-| DAC settling error 50 ns after a move (project row) | ≤ 0.2 mV | 0.042 | 0.038 | 0.048 |
-| code change with trim_p = 8 at code 17 (project row) | ≤ -1 | -1 | -1 | -2 |
-| code change with trim_n = 8 at code 14 (project row) | ≥ 1 | 1 | 1 | 2 |
-| exact codes at a 0.05 ns maximum step (project row) | 3 of 3 | 3 | 3 | 3 |
-| spread of the 8-unit top-plate step (project row) | ≤ 2 % | 1.36 | 1.26 | 1.49 |
-| LSB measured in the convert bench (no row) | 8 mV | 7.98 | 8.01 | 7.93 |
-| model agreement, DNL on the model, logic bench, reset test, slack, routing | | not built yet, listed in `signoff/pending` | | |
+The view column says what each figure is simulated on: `extracted` is the
+comparator from its extracted layout alone; `circuit` is the whole circuit
+or a block in it, with the comparator extracted and the other analog blocks
+as schematics; `model` is the real-number model on parameters from block
+simulations of the same kind; `logic` is the RTL in Icarus or its gate
+netlist from the flow.
+
+| row | limit | view | tt | ss_cold | ff_hot |
+| --- | --- | --- | --- | --- | --- |
+| residual offset after trim, worst of 20 samples | ≤ 1.5 mV | extracted | 0.73 | 0.48 | 0.85 |
+| pre-trim offset sigma, 20 samples | ≤ 3 mV | extracted | 2.19 | 2.33 | 2.31 |
+| trim range, smallest of 20 samples | ≥ 12 mV | extracted | 19.7 | 15.7 | 23.9 |
+| trim headroom, smallest of 20 samples | ≥ 0 mV | extracted | 15.4 | 11.4 | 19.4 |
+| comparator noise, estimate from .noise | ≤ 0.6 mV rms (stretch 0.4) | extracted | 0.27 | 0.22 | 0.34 |
+| decision time at 1 mV (stretch) | ≤ 5 ns at ss_cold | extracted | | 4.20 | |
+| exact codes at the ten code centres (`codes`, `codes_typical`) | 10 of 10 | circuit | 10 | 10 | 10 |
+| wake-up | ≤ 2 us | circuit | 1.05 | 1.05 | 1.05 |
+| power-down current on vdda | ≤ 200 nA at ff_hot | circuit | | | 1.42 |
+| active power on vdda at 1 MS/s | ≤ 40 uW at tt | circuit | 14.6 | | |
+| CM buffer phase margin | ≥ 45 deg | circuit | 69.2 | 70.8 | 65.5 |
+| model codes equal to transistor codes | 10 of 10 | model and circuit | 10 | 10 | 10 |
+| DNL over a 4,096-point ramp, worst of 20 samples | ≤ 0.25 LSB | model | 0.125 | 0.105 | 0.128 |
+| INL beside it, worst of 20 samples (no row) | | model | 0.108 | 0.088 | 0.130 |
+| logic bench failures | 0 | logic | 0 | | |
+| outputs unknown after reset | 0 | logic | 0 | | |
+| worst slack, slow and fast corners, 5 % derate | ≥ 0 ns | logic | 0.097 | | |
+| violations after detailed routing | 0 | logic | 0 | | |
+| VCM error at the first sampling edge (project row) | ±20 mV | circuit | -2.4 | 2.4 | 0.4 |
+| top-plate CM shift at the last decision (project row) | ±30 mV | circuit | -2.2 | -1.1 | -3.5 |
+| tracking error after a full-scale step (project row) | ≤ 0.1 mV | circuit | 0.002 | 0.018 | 0.002 |
+| DAC settling error 50 ns after a move (project row) | ≤ 0.2 mV | circuit | 0.042 | 0.038 | 0.048 |
+| code change with trim_p = 8 at code 17 (project row) | ≤ -1 | circuit | -1 | -1 | -2 |
+| code change with trim_n = 8 at code 14 (project row) | ≥ 1 | circuit | 1 | 1 | 2 |
+| the same on the model (project rows) | ≤ -1, ≥ 1 | model | -1, 1 | -1, 1 | -2, 1 |
+| exact codes at a 0.05 ns maximum step (project row) | 3 of 3 | circuit | 3 | 3 | 3 |
+| spread of the 8-unit top-plate step (project row) | ≤ 2 % | circuit | 1.37 | 1.27 | 1.51 |
+| DNL at tt without mismatch (project row) | ≤ 0.25 LSB | model | 0.099 | | |
+| exact codes on the delivered netlist `spice/joisar.spice` (project row) | 6 of 6 | circuit and gate netlist | 6 | | |
+| LSB measured in the convert bench (no row) | 8 mV | circuit | 7.98 | 8.01 | 7.93 |
 
 The drawn comparator passes its own configuration, `signoff/joisar_comparator.toml`:
 no DRC error in the kit's KLayout deck or Magic's full rules, an LVS match, a
@@ -80,17 +96,31 @@ junction areas from the kit's symbols and estimated wire loads on the top
 plates and VCM, so the whole-circuit rows mix the extracted comparator with
 those schematics. The noise figure is an estimate from `.noise`, because
 ngspice has no periodic noise analysis and its devices are silent in
-transient.
+transient. The model's parameters come from block simulations in the same
+run, at the same corner and mismatch sample. Both configurations end in
+SIGNOFF PASS, and `signoff/pending` lists no open row.
+
+Four planted faults are caught in that run: group 1 of the DAC's N half on
+the P half's controls (`codes_typical`), a unit of the DAC drawn on the
+wrong group, which moves the model's DNL to 2 LSB (`model_dnl_typical`), a
+trim unit on the wrong node in the comparator's layout (LVS), and a SAR
+bit stored one cycle late (`logic_bench`).
+
+The model, `model/joisar.sv`, runs in Icarus Verilog and in Verilator with
+`--timing`, and both give the same codes from one seed. Its use is in the
+datasheet.
 
 ## Tools
 
 The project needs these tools on the path: `signoff` (the sign-off tool),
 ngspice 45 with its XSPICE code models and `ivlng` for d_cosim, xschem,
 Magic, Netgen and KLayout (with its Python module in `$PYTHON_EXE` for `make
-layout-plot`), Icarus Verilog, GNU make and Python 3 with pytest (and
-matplotlib for `make plots`, which redraws the datasheet's plots from the
-last whole run); `.ci/run` installs both from `requirements.txt`. The SKY130
-kit must be under `$PDK_ROOT` (default `/opt/pdk`).
+layout-plot`), Icarus Verilog 13, Verilator 5, Yosys with `read_slang` and
+OpenROAD, GNU make and Python 3 with pytest (and matplotlib for `make
+plots`, which redraws the datasheet's plots from the last whole run);
+`.ci/run` installs both from `requirements.txt`. The SKY130 kit must be
+under `$PDK_ROOT` (default `/opt/pdk`) and OpenROAD-flow-scripts under
+`$FLOW_HOME` (default `/opt/orfs/flow`).
 
 `signoff` judges what the project builds against the specification's limits
 in `signoff/joisar.limits.toml` and, for the drawn comparator,
@@ -103,9 +133,10 @@ parts not built yet.
 
 | command | what it does |
 | --- | --- |
-| `make` | builds every view from source (xschem netlists, the comparator's GDS from Magic, the compiled logic) and runs the typical whole-circuit conversion, printing its codes |
+| `make` | builds every view from source (xschem netlists, the comparator's GDS from Magic, the compiled logic, the gate netlist from the flow) and runs the typical whole-circuit conversion, printing its codes |
 | `make test` | what CI runs: the unit tests of the measurement scripts, then `signoff run` on each configuration in `signoff/` |
 | `make layout` | draws the comparator with `layout/joisar_comparator.tcl` into `build/layout/` |
+| `make flow` | runs `flow/run.sh`, the stock OpenROAD flow on `joisar_sar`, into `build/flow/` and writes its gate netlist as SPICE |
 | `make layout-plot` | redraws `doc/comparator_layout.png` from that GDS |
 | `make crossings` | runs the block benches and `convert` at the crossings of the corners (outside CI, about 40 minutes) |
 | `make wake-phases` | runs the `wake` deck with the first `start` at each of five phases after release, at each corner (outside CI) |
@@ -115,10 +146,12 @@ parts not built yet.
 | folder | contents |
 | --- | --- |
 | `xschem/` | leaf schematics and the xschemrc |
-| `spice/` | `joisar_core.spice`, the analog core |
+| `spice/` | `joisar_core.spice`, the analog core; `joisar.spice`, the macro with the gate netlist `joisar_sar.spice` (written by `flow/netlist_spice.py`) |
+| `model/` | `joisar.sv`, the real-number model |
+| `flow/` | `run.sh`, the OpenROAD configuration and SDC of `joisar_sar`, and `netlist_spice.py` |
 | `layout/` | `joisar_comparator.tcl`, the Magic script that draws the comparator |
 | `rtl/` | `joisar_sar.sv`, the SAR control |
 | `benches/` | ngspice decks and the measurement scripts of the command benches |
 | `signoff/` | `joisar.toml` and `joisar_comparator.toml` with their locked limits files, `pending` |
-| `tests/` | tests of the measurement scripts, `faults/` with the planted faults |
+| `tests/` | tests of the measurement scripts, `cases/` with their inputs and the model's parameter files, `faults/` with the planted faults |
 | `doc/` | datasheet, design review, design failures |
