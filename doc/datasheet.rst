@@ -515,6 +515,16 @@ BENCH --corner CROSSING``, with 5 mismatch samples for ``trim``, and every
 locked row of its bench is held at every crossing. All 134 figures met
 their rows, the stretch rows included.
 
+The bottom-plate switches were widened after that run (Design failures,
+"Code 3 read as 2 on the delivered netlist"), so the benches that they
+touch were run again at the crossings the same day with ``python3
+benches/crossings.py --jobs 5 --only ...``: ``sampling``, ``dac``,
+``cmgen`` and ``convert`` at the seven process crossings, ``power`` and
+``pd`` at the hot ones and ``convert`` at the four supply splits, 41 runs.
+All 85 figures met their rows, and the codes, power and power-down current
+in the table below are those of the second run. The comparator's columns
+come from the first, since its benches do not see the DAC.
+
 .. list-table::
    :header-rows: 1
 
@@ -617,9 +627,9 @@ their rows, the stretch rows included.
 
 The split-supply crossings keep the res and cap setting of their locked
 corner. Over the crossings the pre-trim sigma of 5 samples lies between 0.84
-and 1.61 mV, the CM buffer's phase margin between 62.1 and 72.7 degrees,
+and 1.61 mV, the CM buffer's phase margin between 62.0 and 72.7 degrees,
 the top-plate CM shift between -5.7 and 1.8 mV, the spread of the 8-unit
-step between 1.11 and 1.69 %, the tracking error under 0.013 mV and the
+step between 1.12 and 1.71 %, the tracking error under 0.013 mV and the
 DAC settling error under 0.048 mV. ``trim_p`` = 8 and ``trim_n`` = 8 move
 the code by one or two codes in the stated direction everywhere.
 
@@ -655,9 +665,6 @@ Not yet verified
 
 - Only the comparator is drawn. The bootstrap switches, the DAC halves and
   the CM generator are judged on their schematics.
-- The corners' crossings were run before the bottom-plate switches were
-  widened (see Crossings of the corners). The blocks that the switches
-  touch have not been run at the crossings since.
 - The real-number model leaves out tracking, settling, wake-up and the
   kickback's dependence on the previous decision, as listed under
   Real-number model.
