@@ -425,7 +425,7 @@ A missing, repeated, unknown or unreadable parameter stops the simulation.
      - trip point with both banks at code 0
      - offset search on the comparator, as in the ``trim`` bench
    * - ``trim_p_step_mv``, ``trim_n_step_mv``
-     - trip-point shift per code of each bank (a full-code search over 15)
+     - trip-point shift per code of each bank, the full-code shift over 15
      - two more offset searches, at ``trim_p`` = 15 and ``trim_n`` = 15
    * - ``noise_mv``
      - input-referred rms noise
@@ -453,9 +453,11 @@ run of mismatch sample 1.
 
 The model leaves out tracking error, DAC settling, the wake-up of VCM and
 the boost capacitors, leakage in the hold, and the dependence of the
-kickback on the previous decision. Its first 8-unit step falls about
-0.2 mV short of the transistors' at full scale, because the kickback's
-recovery during precharge depends on where the DAC has moved the plates.
+kickback on the previous decision. At tt its first 8-unit step falls 0.3
+to 0.5 mV short of the transistors' at ±124 mV and under 0.1 mV short at
+±12 mV, from the parameters of mismatch sample 1 of the CI run against the
+``convert`` run, because the kickback's recovery during precharge depends
+on where the DAC has moved the plates.
 
 SAR control
 -----------

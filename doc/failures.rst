@@ -282,8 +282,8 @@ comparator's clock held low from the start. It gave a differential step of
   evaluation, as in a conversion, and takes the parasitic from that move
   less the kick of the cycle before. The kick is measured at ten levels in
   cycles of its own and the model applies it at each evaluation. The deck
-  then gave 63.30 mV at tt. The model's first step still falls about
-  0.2 mV short of the transistors' at full scale, because the kick's
+  then gave 63.30 mV at tt. The model's first step still falls 0.3 to
+  0.5 mV short of the transistors' at full scale at tt, because the kick's
   recovery during precharge depends on where the DAC has moved the plates.
 
 Group capacitances off by 4 % at ss_cold

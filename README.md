@@ -98,7 +98,8 @@ those schematics. The noise figure is an estimate from `.noise`, because
 ngspice has no periodic noise analysis and its devices are silent in
 transient. The model's parameters come from block simulations in the same
 run, at the same corner and mismatch sample. Both configurations end in
-SIGNOFF PASS, and `signoff/pending` lists no open row.
+SIGNOFF PASS, and `signoff/pending` lists no open row. The whole `.ci/run`
+took 1,083 s on eight cores.
 
 Four planted faults are caught in that run: group 1 of the DAC's N half on
 the P half's controls (`codes_typical`), a unit of the DAC drawn on the
