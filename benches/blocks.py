@@ -1,7 +1,6 @@
 """Block simulations that give the real-number model its parameters."""
 
 import re
-import subprocess
 from pathlib import Path
 
 import conversions
@@ -47,17 +46,10 @@ def run_deck(folder, name, deck, environment, header=None):
     lines = inlined(deck)
     header = header or environment["header"]
     text = "\n".join([lines[0], f".include {header}", f".include {environment['netlist']}", *lines[1:]])
-    path = folder / f"{name}.sp"
-    log = folder / f"{name}.log"
-    path.write_text(text + "\n")
-    with open(log, "w") as handle:
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
-    output = log.read_text(errors="replace")
-    if done.returncode != 0:
-        raise BlockError(f"ngspice exited with {done.returncode}; see {log}")
-    if re.search(r"(?m)^\s*(Error|Fatal)\b|simulation\(s\) aborted|Timestep too small", output):
-        raise BlockError(f"ngspice reported an error; see {log}")
-    return output
+    try:
+        return trim.run_ngspice(folder, name, text + "\n")
+    except trim.TrimError as error:
+        raise BlockError(str(error)) from None
 
 
 def printed(log, name):
@@ -231,7 +223,6 @@ def write_parameters(path, figures, origin):
 
 def environment_from(variables):
     try:
-        return {"header": variables["SIGNOFF_HEADER"], "netlist": variables["SIGNOFF_NETLIST"],
-                "vdd": float(variables["SIGNOFF_VDD"])}
+        return trim.environment_from(variables)
     except (KeyError, ValueError) as error:
         raise BlockError(f"environment not set: {error}") from None

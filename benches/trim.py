@@ -190,18 +190,24 @@ def replay(decisions):
     return trip_point_mv(decide)
 
 
-def simulate(folder, name, settings, environment):
-    """Trip points in mV for {tag: (code_p, code_n)}, from one ngspice run."""
+def run_ngspice(folder, name, text):
+    """Writes NAME.sp in folder, runs it there and returns its log; any ngspice error fails."""
     path = folder / f"{name}.sp"
     log = folder / f"{name}.log"
-    path.write_text(deck(environment["header"], environment["netlist"], environment["vdd"], settings))
+    path.write_text(text)
     with open(log, "w") as handle:
         done = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
-    text = log.read_text(errors="replace")
+    output = log.read_text(errors="replace")
     if done.returncode != 0:
         raise TrimError(f"ngspice exited with {done.returncode}; see {log}")
-    if re.search(r"(?m)^\s*(Error|Fatal)\b|simulation\(s\) aborted|Timestep too small", text):
+    if re.search(r"(?m)^\s*(Error|Fatal)\b|simulation\(s\) aborted|Timestep too small", output):
         raise TrimError(f"ngspice reported an error; see {log}")
+    return output
+
+
+def simulate(folder, name, settings, environment):
+    """Trip points in mV for {tag: (code_p, code_n)}, from one ngspice run."""
+    text = run_ngspice(folder, name, deck(environment["header"], environment["netlist"], environment["vdd"], settings))
     probes = parse_probes(text, settings)
     return {tag: replay(probes[tag]) for tag in settings}
 
@@ -222,13 +228,15 @@ def trim(folder, environment):
     return summary(offset, reach_p, reach_n, confirmed)
 
 
+def environment_from(variables):
+    """The header, netlist and supply that signoff gives a command bench."""
+    return {"header": variables["SIGNOFF_HEADER"], "netlist": variables["SIGNOFF_NETLIST"],
+            "vdd": float(variables["SIGNOFF_VDD"])}
+
+
 def main():
     try:
-        environment = {
-            "header": os.environ["SIGNOFF_HEADER"],
-            "netlist": os.environ["SIGNOFF_NETLIST"],
-            "vdd": float(os.environ["SIGNOFF_VDD"]),
-        }
+        environment = environment_from(os.environ)
         folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
     except (KeyError, ValueError) as error:
         print(f"trim: environment not set: {error}", file=sys.stderr)
