@@ -194,9 +194,12 @@ quench cycle, and its next ``start`` is taken as usual.
 
 The table gives the wake-up time and the VCM error at the first sampling
 edge against the phase of the edge on which the first ``start`` comes. It
-comes from ``make wake-phases``, which runs the ``wake`` deck with ``pd``
-released 50 ns before a rising edge and code 21 at the input, with the
-comparator from its extracted layout and the other blocks as schematics.
+comes from the ``signoff sim`` command of ``make wake-phases``, run again
+with ``-j 7`` on 2026-12-22 after the bottom-plate switches were widened.
+It runs the ``wake`` deck with
+``pd`` released 50 ns before a rising edge and code 21 at the input, with
+the comparator from its extracted layout and the other blocks as
+schematics.
 
 .. list-table::
    :header-rows: 1
@@ -212,19 +215,19 @@ comparator from its extracted layout and the other blocks as schematics.
      - 0.6 / -0.1 / 1.4
    * - 0.25
      - 0.85 / 0.85 / 0.85
-     - 92.3 / 148.3 / 35.1
+     - 91.4 / 146.6 / 35.2
    * - 0.35
      - 0.95 / 0.95 / 0.95
-     - 7.8 / 48.8 / -5.4
+     - 7.7 / 47.7 / -5.4
    * - 0.45
      - 1.05 / 1.05 / 1.05
-     - -2.4 / 2.7 / 0.5
+     - -2.4 / 2.4 / 0.4
 
 For an ignored ``start`` the VCM error is read at the sampling edge of the
 conversion that the next ``start`` begins. The first conversion gives the
 settled code from the third edge on at every corner. At the third and
 fourth edges, though, VCM has not settled, and the bottom plates are
-sampled up to 148 mV away from the reference midpoint (ss_cold). The
+sampled up to 147 mV away from the reference midpoint (ss_cold). The
 comparator then decides that conversion away from the common mode at which
 it was trimmed. From 0.45 us after release VCM is within 3 mV at every
 corner, and this is the phase that the ``wake_up`` row and the project row
