@@ -53,14 +53,17 @@ build/kit/sky130_fd_sc_hd.spice:
 	ln -sf $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice $@
 
 # LAYOUT
-layout: build/layout/joisar_comparator.gds
+DRAWN := joisar_comparator joisar_cdac joisar_bootstrap
+LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 
-build/layout/joisar_comparator.gds: layout/joisar_comparator.tcl
+layout: $(LAYOUTS)
+
+build/layout/%.gds: layout/%.tcl layout/wiring.tcl
 	@mkdir -p build/layout
 	@rm -f $@
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc $< \
-	  > build/layout/joisar_comparator.log 2>&1 </dev/null
-	@test -s $@ || { cat build/layout/joisar_comparator.log; echo "no $@"; exit 1; }
+	  > build/layout/$*.log 2>&1 </dev/null
+	@test -s $@ || { cat build/layout/$*.log; echo "no $@"; exit 1; }
 
 layout-plot: layout
 	$${PYTHON_EXE:-python3} doc/layout_plot.py build/layout/joisar_comparator.gds doc/comparator_layout.png
@@ -101,11 +104,16 @@ crossings: views
 unit:
 	python3 -m pytest -q tests
 
-# Every configuration runs whole, even after one has failed.
+# Every configuration runs whole and side by side, even after one has
+# failed; each log is printed in turn once all have ended.
 signoff: views
-	@status=0; for config in $(CONFIGS); do \
-	  echo "== signoff run $$config"; \
-	  signoff run $$config || status=1; \
+	@mkdir -p build/logs; pids=(); \
+	for config in $(CONFIGS); do \
+	  signoff run $$config > build/logs/$$(basename $$config .toml).log 2>&1 & pids+=($$!); \
+	done; \
+	status=0; for pid in "$${pids[@]}"; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do \
+	  echo "== signoff run $$config"; cat build/logs/$$(basename $$config .toml).log; \
 	done; exit $$status
 
 test: views unit signoff

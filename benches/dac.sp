@@ -52,9 +52,9 @@ xswitch_other vin top_other sample vdda vssa joisar_bootstrap
 xdac_other top_other vssa vssa vssa vssa vssa vssa vssa vssa vrefp vrefn vcm vdda vssa joisar_cdac
 
 * WIRE LOAD ESTIMATES
-* The same 12 fF as on each top plate in joisar_core.
-cwire top vssa 12f
-cwire_other top_other vssa 12f
+* The run from the array to the comparator, until the core is drawn.
+cwire top vssa 5f
+cwire_other top_other vssa 5f
 
 .control
 save v(top) v(vrefp) v(vrefn) v(xdac.on_refp3) v(xdac.bottom3) i(vdac)

@@ -29,12 +29,17 @@ vsample sample 0 pwl(0 0 100n 0 100.2n {vdd} 500n {vdd} 500.2n 0 1000n 0 1000.2n
 xswitch vin top sample vdda_switch vssa joisar_bootstrap
 xdac top vssa vssa vssa vssa vssa vssa vssa vssa vrefp vrefn vcm vdda vssa joisar_cdac
 
-* COMPARATOR INPUT LOAD
-xload vssa top vssa vssa sky130_fd_pr__nfet_01v8 W=4 L=0.6 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
+* NEXT STAGE
+* The comparator stays in precharge, as it is while the plates track. Its
+* other input is held at 0.9 V through 10 kOhm.
+vclock clock 0 0
+xcomparator top top_other clock outp outn vssa vssa vssa vssa vssa vssa vssa vssa vssa vssa vdda vssa joisar_comparator
+vother other_source 0 0.9
+rother other_source top_other 10k
 
 * WIRE LOAD ESTIMATE
-* The same 12 fF as on each top plate in joisar_core.
-cwire top vssa 12f
+* The run from the array to the comparator, until the core is drawn.
+cwire top vssa 5f
 
 .control
 save v(source) v(top) v(xswitch.gate) v(vin) i(vswitch)
