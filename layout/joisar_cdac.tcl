@@ -12,7 +12,7 @@ set space(m4) 0.30
 # group 1 is a diagonal pair in the middle, and the LSB unit and the fixed
 # vcm unit make the other diagonal pair.
 set core {
-    {3 3 2 3}
+    {3 2 3 3}
     {3 1 0 2}
     {2 F 1 3}
     {3 3 2 3}
