@@ -5,34 +5,6 @@ box values 0 0 0 0
 
 source layout/wiring.tcl
 
-# One transistor from the kit's generator, as fet in wiring.tcl but with one
-# finger. A terminal or gate of "-" gets no stub, and the gate pad's centre
-# is kept in pad(name).
-proc device {name model w l x y gate sdch gch nets gatenet} {
-    global cells tx pad
-    set key "$model $w $l 1 $gate"
-    if {![info exists cells($key)]} {
-        set top [expr {$gate eq "top"}]
-        set cells($key) [magic::gencell_makecell sky130::sky130_fd_pr__${model}_01v8 \
-            w $w l $l nf 1 guard 0 topc $top botc [expr {!$top}]]
-    }
-    set p [expr {$l + 0.29}]
-    set side [expr {$gate eq "top" ? 1 : -1}]
-    set padoffset [expr {$model eq "pfet" ? 0.32 : 0.275}]
-    set shift [expr {$side * ($padoffset + 0.035) / 2.0}]
-    box values 0 0 0 0
-    getcell $cells($key) child 0 0 parent [grid $x]um [grid [expr {$y + $shift}]]um
-    identify $name
-    foreach k {0 1} net $nets {
-        set tx($name,$k) [expr {$x + ($k - 0.5) * $p}]
-        if {$net ne "-"} {
-            stub $sdch $net $tx($name,$k) [expr {$y - $side * ($w / 2.0 - 0.1)}]
-        }
-    }
-    set pad($name) [expr {$y + $side * ($w / 2.0 + $padoffset)}]
-    if {$gatenet ne "-"} {stub $gch $gatenet $x $pad($name)}
-}
-
 # Metal1 between facing terminals of neighbouring devices.
 proc jumper {net x1 x2 y} {
     rect m1 $x1 [expr {$y - 0.2}] $x2 [expr {$y + 0.2}]
@@ -97,17 +69,17 @@ set bottom [channel C3 [expr {$yn - 0.75 - 0.25}] $c3]
 # sample_b, sample_delayed and discharge run straight. M5 and M6 share the
 # stack diffusion.
 tap n 0.45 $yp C1 vdda
-device M1 pfet 2.8 0.25 1.4 $yp bottom C1 C2 {sample_b vdda} sample
-device M3 pfet 0.42 0.5 2.705 $yp bottom C1 C2 {vdda sample_delayed} sample_b
-device M5 pfet 0.84 0.5 4.135 $yp bottom C1 C2 {vdda -} sample
-device M6 pfet 0.84 0.5 4.925 $yp bottom C1 C2 {- discharge} sample_delayed
+fet M1 pfet 2.8 0.25 1 1.4 $yp bottom C1 C2 {sample_b vdda} sample
+fet M3 pfet 0.42 0.5 1 2.705 $yp bottom C1 C2 {vdda sample_delayed} sample_b
+fet M5 pfet 0.84 0.5 1 4.135 $yp bottom C1 C2 {vdda -} sample
+fet M6 pfet 0.84 0.5 1 4.925 $yp bottom C1 C2 {- discharge} sample_delayed
 rect nwell 0 [expr {$yp - 1.9}] 5.645 [expr {$yp + 1.71}]
 
 tap p 0.45 $yn C3 vssa
-device M2 nfet 0.84 0.15 1.4 $yn top C3 C2 {sample_b vssa} sample
-device M4 nfet 0.42 0.15 2.45 $yn top C3 C2 {vssa sample_delayed} sample_b
-device M7 nfet 0.42 0.15 3.5 $yn top C3 C2 {vssa discharge} sample
-device M8 nfet 0.42 0.15 4.925 $yn top C3 C2 {discharge vssa} sample_delayed
+fet M2 nfet 0.84 0.15 1 1.4 $yn top C3 C2 {sample_b vssa} sample
+fet M4 nfet 0.42 0.15 1 2.45 $yn top C3 C2 {vssa sample_delayed} sample_b
+fet M7 nfet 0.42 0.15 1 3.5 $yn top C3 C2 {vssa discharge} sample
+fet M8 nfet 0.42 0.15 1 4.925 $yn top C3 C2 {discharge vssa} sample_delayed
 tap p 6.1 $yn C3 vssa
 
 # BOOT WELL
@@ -115,10 +87,10 @@ tap p 6.1 $yn C3 vssa
 # from the vdda well. M11 reaches the well tap in metal1. M9 and M12 share
 # the boot diffusion, and their gate pads are joined in metal1.
 tap n 7.3 $yb CB boot
-device M11 pfet 0.42 0.5 8.395 $yb top C2 C1 {- gate} control
+fet M11 pfet 0.42 0.5 1 8.395 $yb top C2 C1 {- gate} control
 jumper boot 7.3 $tx(M11,0) $yb
-device M9 pfet 0.42 0.5 9.825 $yb bottom CB C2 {- -} -
-device M12 pfet 0.42 0.5 10.615 $yb bottom CB C2 {boot -} -
+fet M9 pfet 0.42 0.5 1 9.825 $yb bottom CB C2 {- -} -
+fet M12 pfet 0.42 0.5 1 10.615 $yb bottom CB C2 {boot -} -
 stub C1 vdda $tx(M9,0) [expr {$yb + 0.11}]
 stub C1 control $tx(M12,1) [expr {$yb + 0.11}]
 bridge 9.825 10.615 $pad(M9) {m1 0.115}
@@ -131,16 +103,16 @@ rect nwell 6.915 [expr {$yb - 0.72}] 11.335 [expr {$yb + 0.72}]
 # their gate pads overlap and are joined in poly and local interconnect.
 # They sit at the foot of the row to keep the parallel vin and vtop stubs
 # short.
-device M15 nfet 1.5 0.15 7.52 $yn top C3 C2 {vssa -} sample_b
-device M14 nfet 1.5 0.15 8.57 [expr {$yn + 0.6}] bottom C2 C3 {- gate} vdda
+fet M15 nfet 1.5 0.15 1 7.52 $yn top C3 C2 {vssa -} sample_b
+fet M14 nfet 1.5 0.15 1 8.57 [expr {$yn + 0.6}] bottom C2 C3 {- gate} vdda
 jumper cascode $tx(M15,1) $tx(M14,0) [expr {$yn + 0.3}]
 set y [expr {$yn - 0.54}]
-device M16 nfet 0.42 0.15 9.62 $y top C3 C2 {vtop vin} -
-device M17 nfet 0.42 0.15 10.06 $y top C3 C2 {- bottom} -
+fet M16 nfet 0.42 0.15 1 9.62 $y top C3 C2 {vtop vin} -
+fet M17 nfet 0.42 0.15 1 10.06 $y top C3 C2 {- bottom} -
 bridge 9.62 10.06 $pad(M16) {poly 0.165 li 0.085 m1 0.115}
 stub C2 gate 9.84 $pad(M16)
-device M13 nfet 0.84 0.15 11.39 $yn top C3 C2 {bottom control} sample
-device M10 nfet 0.42 0.15 12.44 $yn top C3 C2 {bottom vssa} discharge
+fet M13 nfet 0.84 0.15 1 11.39 $yn top C3 C2 {bottom control} sample
+fet M10 nfet 0.42 0.15 1 12.44 $yn top C3 C2 {bottom vssa} discharge
 tap p 13.36 $yn C3 vssa
 
 # CAPACITORS

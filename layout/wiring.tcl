@@ -90,9 +90,10 @@ proc tracks {} {
 
 # DEVICES
 # One transistor from the kit's generator, its gate centre at (x, y). Terminal
-# nets run west to east, and gate is "top" or "bottom".
+# nets run west to east, and gate is "top" or "bottom". A net of "-" gets no
+# stub, and the gate pads' level is kept in pad(name).
 proc fet {name model w l nf x y gate sdch gch nets gatenet {flip 0}} {
-    global cells tx
+    global cells tx pad
     set key "$model $w $l $nf $gate"
     if {![info exists cells($key)]} {
         set top [expr {$gate eq "top"}]
@@ -112,11 +113,14 @@ proc fet {name model w l nf x y gate sdch gch nets gatenet {flip 0}} {
     identify $name
     for {set k 0} {$k <= $nf} {incr k} {
         set tx($name,$k) [expr {$x + ($k - $nf / 2.0) * $p}]
-        stub $sdch [lindex $nets $k] $tx($name,$k) [expr {$y - $side * ($w / 2.0 - 0.1)}]
+        if {[lindex $nets $k] ne "-"} {
+            stub $sdch [lindex $nets $k] $tx($name,$k) [expr {$y - $side * ($w / 2.0 - 0.1)}]
+        }
     }
+    set pad($name) [expr {$y + $side * ($w / 2.0 + $padoffset)}]
+    if {$gatenet eq "-"} return
     for {set k 0} {$k < $nf} {incr k} {
-        stub $gch $gatenet [expr {$x + ($k + 0.5 - $nf / 2.0) * $p}] \
-            [expr {$y + $side * ($w / 2.0 + $padoffset)}]
+        stub $gch $gatenet [expr {$x + ($k + 0.5 - $nf / 2.0) * $p}] $pad($name)
     }
 }
 
