@@ -8,16 +8,18 @@ import trim
 
 BENCHES = Path(__file__).resolve().parent
 ROOT = BENCHES.parent
+CORE = ROOT / "spice/joisar_core.spice"
 GROUPS = (3, 2, 1, 0)
 SIDES = ("p", "n")
 
 # CAPACITANCE DECK TIMELINE (ns)
 # These follow the sources of capacitance.sp.
-TRACKING_MOVES = {3: 300, 2: 1100, 1: 1900, 0: 2700}
-VCM_STEP = 3500
+TRACKING_MOVES = {3: 1500, 2: 3100, 1: 4700, 0: 6300}
+VCM_STEP = 7900
 MOVE_LENGTH = 400
-MOVE_HOLDS = (4500, 5100)
-KICK_HOLDS = tuple(5700 + 600 * index for index in range(10))
+MOVE_WEIGHTS = (1, -1, -1, 1)           # up, back, down, back
+MOVE_HOLDS = (9500, 10100)
+KICK_HOLDS = tuple(10700 + 600 * index for index in range(10))
 BEFORE, FIRST, SECOND = 19, 119, 219
 
 
@@ -118,17 +120,24 @@ class Wave:
         return self("v(top_p)", when_ns) - self("v(top_n)", when_ns)
 
 
-def moved_charge(wave, side, start):
-    """Charge from an input source for a move and its return while tracking, less the leakage.
+def moved_capacitance(wave, side, node, start):
+    """Capacitance in F from an input source's charge over a plate's four moves while tracking.
 
-    Each edge's window is as long as the other's, so a steady leakage through the source
-    adds the same charge to both and drops out of their difference.
+    The windows are equally long and their weights sum to zero, as do the weights times
+    the windows' middles, so a leakage through the source that is steady or drifts
+    linearly drops out of both weighted sums.
     """
-    name = f"charge_{side}"
-    edges = [start - 5, start + MOVE_LENGTH - 5, start + 2 * MOVE_LENGTH - 5]
-    forth = wave(name, edges[1]) - wave(name, edges[0])
-    back = wave(name, edges[2]) - wave(name, edges[1])
-    return (forth - back) / 2
+    edges = [start - 5 + index * MOVE_LENGTH for index in range(len(MOVE_WEIGHTS) + 1)]
+    charges = [wave(f"charge_{side}", edge) for edge in edges]
+    levels = [wave(node, edge) for edge in edges]
+    steps = [after - before for before, after in zip(levels, levels[1:])]
+    first = steps[0]
+    for weight, step in zip(MOVE_WEIGHTS, steps):
+        if abs(step) < 1e-3 or step * first * weight <= 0:
+            raise BlockError(f"{node} does not move up, back, down and back from {start} ns"
+                             f" ({', '.join(f'{1e3 * one:+.1f}' for one in steps)} mV)")
+    charge = sum(weight * (after - before) for weight, before, after in zip(MOVE_WEIGHTS, charges, charges[1:]))
+    return charge / sum(weight * step for weight, step in zip(MOVE_WEIGHTS, steps))
 
 
 def group_capacitances(wave):
@@ -136,13 +145,8 @@ def group_capacitances(wave):
     found = {}
     for side in SIDES:
         for group, start in TRACKING_MOVES.items():
-            node = f"v(xdac_{side}.bottom{group})"
-            step = wave(node, start + MOVE_LENGTH - 5) - wave(node, start - 5)
-            if abs(step) < 1e-3:
-                raise BlockError(f"group {group} of the {side} half did not move at {start} ns")
-            found[side, group] = moved_charge(wave, side, start) / step
-        step = wave("v(vcm)", VCM_STEP + MOVE_LENGTH - 5) - wave("v(vcm)", VCM_STEP - 5)
-        found[side, "mim"] = moved_charge(wave, side, VCM_STEP) / step
+            found[side, group] = moved_capacitance(wave, side, f"v(xdac_{side}.bottom{group})", start)
+        found[side, "mim"] = moved_capacitance(wave, side, "v(vcm)", VCM_STEP)
         found[side, "fixed"] = found[side, "mim"] - sum(found[side, group] for group in GROUPS)
     for key, value in found.items():
         if not value > 0:
@@ -175,11 +179,13 @@ def dac_figures(table):
     wave = Wave(table)
     capacitances = group_capacitances(wave)
 
-    # parasitic, from the 8-unit move after an evaluation, less that cycle's kickback
+    # parasitic, from the 8-unit move in the cycle of a second evaluation
+    # Only the first evaluation after a rest kicks the plates. A second one,
+    # 100 ns after it, moved them by under 0.003 mV at tt, so nothing is
+    # taken off the move.
     extras = []
     for hold in MOVE_HOLDS:
-        kick = wave.vd(hold + FIRST) - wave.vd(hold + BEFORE)
-        step_vd = wave.vd(hold + SECOND) - wave.vd(hold + FIRST) - kick
+        step_vd = wave.vd(hold + SECOND) - wave.vd(hold + FIRST)
         steps = [wave(f"v(xdac_{side}.bottom3)", hold + SECOND) - wave(f"v(xdac_{side}.bottom3)", hold + FIRST)
                  for side in SIDES]
         extras.append(parasitic(capacitances, steps[0], steps[1], step_vd))
@@ -206,8 +212,28 @@ def dac_figures(table):
     return figures
 
 
+def top_plate_wires(core=CORE):
+    """Each top plate's wire-load estimate in the core netlist, as written there."""
+    found = {}
+    for line in Path(core).read_text().splitlines():
+        words = line.split()
+        if not words or words[0].lower() not in ("cwire_top_p", "cwire_top_n"):
+            continue
+        side = words[0][-1].lower()
+        if len(words) != 4 or words[1].lower() != f"top_{side}" or side in found \
+                or not re.fullmatch(r"\d+(\.\d*)?(e-?\d+)?[fp]?", words[3], re.IGNORECASE):
+            raise BlockError(f"{core}: cannot read the wire load '{line.strip()}'")
+        found[side] = words[3]
+    if set(found) != set(SIDES):
+        raise BlockError(f"{core} gives a wire load on {len(found)} of the two top plates")
+    return found
+
+
 def dac(folder, environment):
-    log = run_deck(folder, "capacitance", BENCHES / "capacitance.sp", environment)
+    # The deck's plates carry the core's own wire loads, which drop as the blocks' layouts bring their wiring.
+    wires = top_plate_wires()
+    log = run_deck(folder, "capacitance", BENCHES / "capacitance.sp", environment,
+                   parameters={f"wire_top_{side}": wires[side] for side in SIDES})
     if not re.search(r"(?m)^capacitance done\s*$", log):
         raise BlockError("the capacitance deck did not finish")
     try:

@@ -34,10 +34,12 @@ xcomparator top_p top_n comp_clk comp_p comp_n bank_p3 bank_p2 bank_p1 bank_p0
 xcmgen vrefp vrefn vcm pd vdda_cmgen vssa joisar_cmgen
 
 * WIRE LOAD ESTIMATES
-* Top plates run over one 16-unit array and up to the comparator. VCM runs
-* to 32 bottom-plate switches. Both go once the core is drawn and extracted.
-cwire_top_p top_p vssa 12f
-cwire_top_n top_n vssa 12f
-cwire_vcm vcm vssa 40f
+* The wiring inside the switches and the DAC halves comes with their
+* extracted layouts. What stays is an estimate of the runs between the
+* blocks until the core is drawn: each top plate from its array to the
+* comparator, about 50 um, and VCM from the CM generator to both halves.
+cwire_top_p top_p vssa 5f
+cwire_top_n top_n vssa 5f
+cwire_vcm vcm vssa 15f
 
 .ends

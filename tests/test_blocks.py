@@ -12,7 +12,9 @@ GROUPS_N = {3: 480, 2: 235, 1: 121, 0: 59}
 FIXED = {"p": 61, "n": 58}
 EXTRA = 43.0
 LEAK = 2e-9                              # steady current through each input source
+DRIFT = 1e-3                             # its rise, A/s; 1.2 fF on the 8-unit groups from a move and return alone
 REFERENCE = 0.0662                       # VREFP less VCM, and VCM less VREFN
+END_NS = 16700
 PEDESTAL = {"p": -0.6e-3, "n": -0.5e-3}
 KICK_LEVELS = [-120, -60, -28, -12, -4, 4, 12, 28, 60, 120]
 
@@ -26,7 +28,16 @@ def mim(side):
     return FF * (sum(groups.values()) + FIXED[side])
 
 
-def synthetic():
+def tracking_move(t, start):
+    """+1 in the up window, -1 in the down window, 0 elsewhere, as the deck moves a plate."""
+    if start <= t < start + blocks.MOVE_LENGTH:
+        return 1
+    if start + 2 * blocks.MOVE_LENGTH <= t < start + 3 * blocks.MOVE_LENGTH:
+        return -1
+    return 0
+
+
+def synthetic(drift=DRIFT):
     """A capacitance deck's waveforms with known capacitances, parasitic, pedestals and kickback."""
     names = ["time", "v(top_p)", "v(top_n)", "v(inp_source)", "v(inn_source)", "charge_p", "charge_n", "v(vcm)"]
     names += [f"v(xdac_{side}.bottom{group})" for side in "pn" for group in range(4)]
@@ -34,14 +45,15 @@ def synthetic():
     groups = {"p": GROUPS_P, "n": GROUPS_N}
     holds = [(hold, level, 260) for hold, level in zip(blocks.MOVE_HOLDS, (-0.020, 0.020))]
     holds += [(hold, level * 1e-3, 180) for hold, level in zip(blocks.KICK_HOLDS, KICK_LEVELS)]
-    for tick in range(0, 11700 * 2 + 1):
+    for tick in range(0, END_NS * 2 + 1):
         t = tick / 2
-        vcm = 0.4 + (0.02 if blocks.VCM_STEP <= t < blocks.VCM_STEP + blocks.MOVE_LENGTH else 0.0)
+        vcm = 0.4 + REFERENCE * tracking_move(t, blocks.VCM_STEP)
         bottoms, charges = {}, {}
         for side, sign in (("p", 1), ("n", -1)):
-            charge = LEAK * t * 1e-9 + mim(side) * (vcm - 0.4)
+            seconds = t * 1e-9
+            charge = LEAK * seconds + drift * seconds ** 2 / 2 + mim(side) * (vcm - 0.4)
             for group, start in blocks.TRACKING_MOVES.items():
-                step = sign * REFERENCE if start <= t < start + blocks.MOVE_LENGTH else 0.0
+                step = sign * REFERENCE * tracking_move(t, start)
                 bottoms[side, group] = vcm + step
                 charge += FF * groups[side][group] * step
             charges[side] = charge
@@ -61,8 +73,8 @@ def synthetic():
                     sign = 1 if number == 0 else -1
                     for side, side_sign in (("p", 1), ("n", -1)):
                         bottoms[side, 3] = vcm + sign * side_sign * REFERENCE
+                    # the second evaluation does not kick
                     change += sign * sum(FF * groups[side][3] * REFERENCE / (mim(side) + EXTRA * FF) for side in "pn")
-                    change += kick_of(1e3 * vd) * 1e-3
                 top = {"p": top["p"] + change / 2, "n": top["n"] - change / 2}
 
         row = [t * 1e-9, top["p"], top["n"], source["p"], source["n"], charges["p"], charges["n"], vcm]
@@ -85,7 +97,7 @@ def test_group_capacitances_from_charge(figures):
     assert figures["c_fixed_n_ff"] == pytest.approx(FIXED["n"], abs=0.1)
 
 
-def test_parasitic_from_the_move_less_its_kickback(figures):
+def test_parasitic_from_the_move_after_a_second_evaluation(figures):
     assert figures["c_parasitic_ff"] == pytest.approx(EXTRA, abs=0.2)
 
 
@@ -121,6 +133,67 @@ def test_group_that_does_not_move_fails():
     table["v(xdac_n.bottom1)"] = [0.4] * len(table["time"])
     with pytest.raises(blocks.BlockError):
         blocks.dac_figures(table)
+
+
+def test_drift_through_the_source_drops_out():
+    still = blocks.dac_figures(synthetic(drift=0))
+    drifting = blocks.dac_figures(synthetic(drift=-3 * DRIFT))
+    for name in [f"c_{side}{group}_ff" for side in "pn" for group in range(4)] + ["c_fixed_p_ff", "c_fixed_n_ff"]:
+        assert drifting[name] == pytest.approx(still[name], abs=0.02)
+
+
+@pytest.mark.parametrize("garble", ["no_down", "down_twice", "vcm_still"])
+def test_plate_that_misses_a_move_fails(garble):
+    table = synthetic()
+    time = table["time"]
+    start = blocks.TRACKING_MOVES[2]
+    if garble == "no_down":
+        # up and back only, as the single move of an older deck
+        table["v(xdac_p.bottom2)"] = [0.4 + REFERENCE * max(0, tracking_move(1e9 * when, start)) for when in time]
+    elif garble == "down_twice":
+        table["v(xdac_p.bottom2)"] = [0.4 - REFERENCE * abs(tracking_move(1e9 * when, start)) for when in time]
+    else:
+        table["v(vcm)"] = [0.4] * len(time)
+    with pytest.raises(blocks.BlockError):
+        blocks.dac_figures(table)
+
+
+def test_missing_charge_fails():
+    table = synthetic()
+    del table["charge_n"]
+    with pytest.raises(blocks.conversions.WaveError):
+        blocks.dac_figures(table)
+
+
+def test_top_plate_wires_from_the_core(tmp_path):
+    core = tmp_path / "core.spice"
+    core.write_text("* core\n.subckt core top_p top_n vssa\ncwire_top_n top_n vssa 4.5f\ncwire_top_p top_p vssa 12f\n"
+                    "cwire_vcm vcm vssa 15f\n.ends\n")
+    assert blocks.top_plate_wires(core) == {"p": "12f", "n": "4.5f"}
+    assert set(blocks.top_plate_wires()) == {"p", "n"}
+
+
+@pytest.mark.parametrize("lines", [
+    "cwire_top_p top_p vssa 5f\n",                                    # one side only
+    "cwire_top_p top_p vssa 5f\ncwire_top_n top_p vssa 5f\n",         # on the wrong plate
+    "cwire_top_p top_p vssa 5f\ncwire_top_n top_n vssa {wire}\n",     # not a value
+    "cwire_top_p top_p vssa 5f\ncwire_top_n top_n vssa 5f\ncwire_top_p top_p vssa 5f\n",
+])
+def test_garbled_core_wires_fail(tmp_path, lines):
+    core = tmp_path / "core.spice"
+    core.write_text(lines)
+    with pytest.raises(blocks.BlockError):
+        blocks.top_plate_wires(core)
+
+
+def test_capacitance_deck_takes_the_core_wires(tmp_path, monkeypatch):
+    decks = []
+    monkeypatch.setattr(blocks.trim, "run_ngspice", lambda folder, name, text: decks.append(text) or "")
+    monkeypatch.setattr(blocks, "top_plate_wires", lambda: {"p": "7f", "n": "8f"})
+    with pytest.raises(blocks.BlockError):
+        blocks.dac(tmp_path, {"header": "h.spice", "netlist": "n.spice"})
+    assert ".param wire_top_p=7f\n" in decks[0] and ".param wire_top_n=8f\n" in decks[0]
+    assert "cwire_p top_p vssa {wire_top_p}" in decks[0]
 
 
 def test_printed_figure_must_appear_once_as_a_number():
