@@ -66,7 +66,9 @@ build/layout/%.gds: layout/%.tcl layout/wiring.tcl
 	@test -s $@ || { cat build/layout/$*.log; echo "no $@"; exit 1; }
 
 layout-plot: layout
-	$${PYTHON_EXE:-python3} doc/layout_plot.py build/layout/joisar_comparator.gds doc/comparator_layout.png
+	for cell in comparator cdac bootstrap; do \
+	  $${PYTHON_EXE:-python3} doc/layout_plot.py build/layout/joisar_$$cell.gds doc/$${cell}_layout.png || exit 1; \
+	done
 
 # RUNS
 convert: views

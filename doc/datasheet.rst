@@ -69,9 +69,43 @@ layout, from the clean-clone run named under Performance.
 Layout
 ------
 
-The comparator and both trim banks are drawn by one Magic script,
-``layout/joisar_comparator.tcl``, which places the kit's devices through
-Magic's own generators and draws every wire by its coordinates. The cell
+The comparator, the DAC half and the sampling switch are drawn, each by one
+Magic script under ``layout/`` that places the kit's devices through
+Magic's own generators and draws every wire by its coordinates. The scripts
+share the track and stub procedures of ``layout/wiring.tcl``. Every drawn
+cell has its own configuration in ``signoff/``, which checks it against the
+kit's KLayout deck and Magic's full rules, matches its extraction with its
+schematic and simulates it extracted (capacitance only). The CM generator
+is not drawn yet.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Size (um)
+     - Area (um²)
+     - Extracted wiring (fF)
+   * - ``joisar_comparator``
+     - 40.2 x 40.2
+     - 1,615
+     - 253
+   * - ``joisar_cdac``
+     - 53.5 x 59.5
+     - 3,184
+     - 191.5
+   * - ``joisar_bootstrap``
+     - 22.5 x 12.2
+     - 274
+     - 40.6
+
+The areas and wiring are the figures of the three configurations in the
+clean-clone run named under Performance.
+
+Comparator
+~~~~~~~~~~
+
+The comparator and both trim banks are drawn by
+``layout/joisar_comparator.tcl``. The cell
 is 1,615 um², and its extraction holds 253 fF of wiring (figures of the
 comparator configuration in the clean-clone run named under Performance).
 
@@ -100,6 +134,114 @@ the samples show.
 .. figure:: comparator_layout.png
 
    The drawn comparator, from ``build/layout/joisar_comparator.gds``.
+   Drawn by ``doc/layout_plot.py``.
+
+DAC half
+~~~~~~~~
+
+``layout/joisar_cdac.tcl`` draws one half. The N half is the same cell with
+``up`` and ``dn`` exchanged at the level above.
+
+- The 16 units stand in a 4 x 4 array inside a ring of 20 dummy units,
+  on a 6.93 um pitch. The map below is the north row first, west to east
+  (F is the fixed unit on VCM). Groups 3 and 2 are point-symmetric about
+  the centre, group 1 is one diagonal pair and the 1-unit group with the
+  fixed unit is the other, so a linear gradient cancels in every group.
+
+  ::
+
+      3 2 3 3
+      3 1 0 2
+      2 F 1 3
+      3 3 2 3
+
+- Each dummy has its two plates tied to ``vssa``, so LVS drops it as a
+  shorted device and it simulates as nothing. Its metal3 plates form one
+  ``vssa`` ring around the array.
+- Columns pair up so that their bottom-plate contacts face a shared lane,
+  where each unit reaches its group's metal2 track with a metal3 finger.
+- The top plate is the MIM's upper plate, so the bottom plates on metal3
+  lie between it and the substrate. Each column has a 0.5 um metal4 spine
+  over its units' top-plate contacts, which are a tenth of the plate wide.
+  The spines join a bus outside the ring, and the ``top`` port is on
+  metal4 at the middle of the north edge.
+- The bottom-plate switches and their drivers stand south of the array in
+  four blocks, groups 3 to 0 from west to east. The three switches of every
+  group hang from one edge, so their stubs to ``vrefp``, VCM and ``vrefn``
+  are alike in every group.
+
+The extraction puts these capacitances on the top plate besides the MIM
+units themselves:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Top plate to
+     - fF
+     - fF per unit
+   * - ``vssa``
+     - 10.32
+     -
+   * - ``bottom3``
+     - 8.90
+     - 1.112
+   * - ``bottom2``
+     - 4.47
+     - 1.117
+   * - ``bottom1``
+     - 2.25
+     - 1.126
+   * - ``bottom0``
+     - 1.13
+     - 1.129
+   * - VCM (fixed unit)
+     - 1.13
+     - 1.126
+
+The coupling to the bottom plates follows each group's share within 1.5 %,
+between the inner and the outer columns, and about 0.45 fF of each unit's
+share is the top-plate metal4 over the unit's own bottom plate, which
+Magic counts besides the MIM device. It only scales every unit alike. The
+10.3 fF to ground is the array's part of the 5 % budget of top-plate
+capacitance that is not MIM. These figures were read from
+``build/extracted/joisar_cdac.spice``, written by ``signoff extract
+signoff/joisar_cdac.toml joisar_cdac`` on this layout.
+
+.. figure:: cdac_layout.png
+
+   The drawn DAC half, from ``build/layout/joisar_cdac.gds``. Drawn by
+   ``doc/layout_plot.py``.
+
+Sampling switch
+~~~~~~~~~~~~~~~
+
+``layout/joisar_bootstrap.tcl`` draws the bootstrapped switch, which
+serves as both sampling switches and as the top-plate short.
+
+- The timing inverters stand on the left, each PMOS over its NMOS. The
+  boost devices and the switch follow, and the two capacitors form a
+  column on the right, the 7 x 7 um boost capacitor above.
+- M9, M11 and M12 have their body on ``boot`` and sit in an n-well of
+  their own, 1.27 um from the ``vdda`` well.
+- The ``gate`` net stays in one channel and never enters the channel of
+  ``vin``. M16 and M17 share their ``vin`` diffusion, so ``vin`` and
+  ``vtop`` each carry one junction.
+- The boost capacitor's metal3 bottom plate is on ``bottom`` and its top
+  plate is reached from ``boot`` by a metal4 strap.
+
+Its extraction puts 2.32 fF of wiring on ``gate``, 8.2 fF on ``boot``
+(4.95 fF of it to ``bottom``), 0.44 fF on ``vin`` and 0.43 fF on ``vtop``,
+of which 0.14 fF lies between ``vin`` and ``vtop``. The gate's wiring and
+the devices' own contacts lower the boost at tt from 1.62 V on the
+schematic to 1.54 V extracted, and the tracking error stays near 0.002 mV.
+As the top-plate short, the drawn switch loads ``top_p`` with 0.90 fF and
+``top_n`` with 0.74 fF when off, closer to equal than the schematic's 0.63
+and 0.31 fF. These come from ``signoff sim`` runs of the ``sampling`` and
+``short`` decks at tt on this layout, with the DAC as its schematic.
+
+.. figure:: bootstrap_layout.png
+
+   The drawn sampling switch, from ``build/layout/joisar_bootstrap.gds``.
    Drawn by ``doc/layout_plot.py``.
 
 Ports
@@ -886,13 +1028,12 @@ Simulating the macro
 Not yet verified
 ----------------
 
-- Only the comparator is drawn. The bootstrap switches, the DAC halves and
-  the CM generator are judged on their schematics.
+- The CM generator is not drawn and is judged on its schematic, and the
+  wiring between the blocks is an estimate in ``spice/joisar_core.spice``
+  (5 fF on each top plate, 15 fF on VCM) until the core is assembled.
 - The real-number model leaves out tracking, settling, wake-up and the
   kickback's dependence on the previous decision, as listed under
   Real-number model.
-- The top-plate short is a schematic instance of ``joisar_bootstrap`` and
-  is drawn with that cell.
 - The trim search leaves up to 1.44 mV at ff_hot over 20 samples on
   transistors, close to the 1.5 mV limit. The part of that error that
   comes from the short's common-mode shift and the half units' mismatch

@@ -547,3 +547,76 @@ generator's nfet.
   signoff's file already sets one thread and reaches the command benches
   too.
 - Fix: the change was dropped; no bench writes a ``.spiceinit``.
+
+DAC top plate out of proportion
+-------------------------------
+
+In the first drawing of the DAC half the metal4 bus that joins the
+top-plate spines ran in the gap beside the north row of units. Its
+extraction gave those units 0.23 to 0.36 fF more coupling to their bottom
+plates than the others, so group 3 was 0.8 fF and group 2 0.36 fF over its
+share.
+
+- Cause: the bus faced the bottom plates of one row only, and that row
+  holds units of groups 3 and 2 but none of groups 1 and 0.
+- Fix: the bus runs outside the ring of dummies and the spines cross the
+  north dummies. Every unit then couples 1.11 to 1.13 fF to its own bottom
+  plate, whatever its group, and the top plate's capacitance to ground
+  rose from 7.3 to 10.3 fF.
+
+DAC array off its common centroid
+---------------------------------
+
+The unit map of ``layout/joisar_cdac.tcl`` as first committed had one
+unit of group 3 and one of group 2 exchanged in the north row, so the
+8-unit group's centroid lay 0.125 unit pitches west of the array's centre
+and the 4-unit group's 0.25 pitches east of it, while the comment above the map called
+both groups point-symmetric.
+
+- Cause: a typing slip in the map. LVS cannot see it, since every unit
+  keeps its group, and the extracted couplings are per unit, so they did
+  not show it either.
+- Fix: found by reading the map against its comment; the two units were
+  exchanged back. A gradient across the array now cancels in every group.
+
+Design-rule errors in the first drawn DAC and switch
+----------------------------------------------------
+
+The first builds of both cells failed the kit's rules in four places.
+
+- Metal1 stubs of one net 0.08 to 0.115 um apart (the DAC's switch gates
+  against its PMOS drains, the switch's two ``gate`` stubs). Fix: an empty
+  track level between the first pair, one x for the second.
+- Via2 enclosure (via2.4a, via2.5) where the DAC's lane tracks ended flush
+  with their via. Fix: metal2 extended by 0.3 um and metal3 by 0.25 um
+  past the via.
+- Wide-metal spacing (met3.3d) of 0.35 um between a unit's finger and the
+  facing unit's contact metal3. Fix: the lane widened from 2.9 to 3.4 um.
+- Metal3 that is no capacitor plate kept less than 1.34 um from a MIM
+  (capm.11) in the switch. Fix: the gap between the two capacitors, the
+  place of the small one and the ``boot`` metal3 island were set by that
+  rule.
+
+Model's DAC halves split by 3.6 fF at tt
+----------------------------------------
+
+At tt without mismatch the ``model`` bench gave the 8-unit group 482.1 fF
+on the P half and 478.6 fF on the N half, and the fixed units 57.8 and
+61.5 fF, with equal totals, so the model's DNL showed a dip at code 15
+that the transistors do not have.
+
+- Cause: the comparator's tail node floats while its clock is low, and
+  after the plates start tracking it creeps up from 0.47 V to 0.57 V over
+  4 us. The input pair then draws a slowly fading charge from both input
+  sources alike. The move-and-return windows cancelled only a steady
+  leakage, and the rest, of one sign on both sources, was divided by
+  steps of opposite sign on the two halves. Tighter tolerances moved the
+  group by 0.01 fF, and the split shrank when the windows started 2 us
+  later or the comparator was taken out.
+- Fix: each group, and then VCM, moves up, back, down and back 400 ns
+  apart, and the four edges are weighted +1, -1, -1 and +1, which cancels
+  a leakage that drifts linearly. The halves then agree within 0.12 fF on
+  the schematic and on the extracted views at every corner. The deck also
+  takes its top-plate wire loads from ``spice/joisar_core.spice``, since a
+  copy of the old 12 fF estimate had made the whole circuit's steps 0.6 %
+  larger than the model's.

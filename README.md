@@ -51,12 +51,14 @@ banks from the trim pins, or from the search's trial code while
 
 ## Results
 
-The view column says what each figure is simulated on: `extracted` is the
-comparator from its extracted layout alone; `circuit` is the whole circuit
-or a block in it, with the comparator extracted and the other analog blocks
-as schematics; `model` is the real-number model on parameters from block
-simulations of the same kind; `logic` is the RTL in Icarus or its gate
-netlist from the flow.
+The view column says what each figure is simulated on: `extracted` is a
+drawn block from its extracted layout, with its next stage as the load
+(the comparator alone; the DAC half with the comparator; the switch with
+its DAC half and the comparator); `circuit` is the whole circuit or a block
+in it, with the comparator, the DAC halves and the switches extracted and
+the CM generator as its schematic; `model` is the real-number model on
+parameters from block simulations of the same kind; `logic` is the RTL in
+Icarus or its gate netlist from the flow.
 
 | row | limit | view | tt | ss_cold | ff_hot |
 | --- | --- | --- | --- | --- | --- |
@@ -155,8 +157,8 @@ under `$PDK_ROOT` (default `/opt/pdk`) and OpenROAD-flow-scripts under
 `$FLOW_HOME` (default `/opt/orfs/flow`).
 
 `signoff` judges what the project builds against the specification's limits
-in `signoff/joisar.limits.toml` and, for the drawn comparator,
-`signoff/joisar_comparator.limits.toml`. Its last line is the verdict, and
+in `signoff/joisar.limits.toml` and, for each drawn leaf, its own
+`signoff/CELL.limits.toml`. Its last line is the verdict, and
 only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing
 item is on the list of open items, `signoff/pending`, which also names the
 parts not built yet.
@@ -165,11 +167,11 @@ parts not built yet.
 
 | command | what it does |
 | --- | --- |
-| `make` | builds every view from source (xschem netlists, the comparator's GDS from Magic, the compiled logic, the gate netlist from the flow) and runs the typical whole-circuit conversion, printing its codes |
-| `make -j4 test` | what CI runs: the views and the unit tests of the measurement scripts side by side, then `signoff run` on each configuration in `signoff/` |
-| `make layout` | draws the comparator with `layout/joisar_comparator.tcl` into `build/layout/` |
+| `make` | builds every view from source (xschem netlists, the drawn leaves' GDS from Magic, the compiled logic, the gate netlist from the flow) and runs the typical whole-circuit conversion, printing its codes |
+| `make -j4 test` | what CI runs: the views and the unit tests of the measurement scripts side by side, then `signoff run` on every configuration in `signoff/`, side by side |
+| `make layout` | draws the comparator, the DAC half and the sampling switch with the scripts in `layout/` into `build/layout/` |
 | `make flow` | runs `flow/run.sh`, the stock OpenROAD flow on `joisar_sar`, into `build/flow/` and writes its gate netlist as SPICE |
-| `make layout-plot` | redraws `doc/comparator_layout.png` from that GDS |
+| `make layout-plot` | redraws the three layout PNGs in `doc/` from those GDS files |
 | `make crossings` | runs the block benches and `convert` at the crossings of the corners (outside CI, about 40 minutes) |
 | `make cal-samples` | runs the `cal` deck over 20 mismatch samples at each corner (outside CI) |
 | `make side-runs` | runs the benches with no row: the top-plate short's load and leakage at each corner, and the delivered netlist's supply currents in power-down at ff_hot (outside CI) |
@@ -183,9 +185,9 @@ parts not built yet.
 | `spice/` | `joisar_core.spice`, the analog core; `joisar.spice`, the macro with the gate netlist `joisar_sar.spice` (written by `flow/netlist_spice.py`) |
 | `model/` | `joisar.sv`, the real-number model |
 | `flow/` | `run.sh`, the OpenROAD configuration and SDC of `joisar_sar`, and `netlist_spice.py` |
-| `layout/` | `joisar_comparator.tcl`, the Magic script that draws the comparator |
+| `layout/` | `joisar_comparator.tcl`, `joisar_cdac.tcl` and `joisar_bootstrap.tcl`, the Magic scripts that draw the leaves, and `wiring.tcl`, the track and stub procedures they share |
 | `rtl/` | `joisar_sar.sv`, the SAR control, and `joisar_cal.sv`, its trim search |
 | `benches/` | ngspice decks and the measurement scripts of the command benches |
-| `signoff/` | `joisar.toml` and `joisar_comparator.toml` with their locked limits files, `pending` |
+| `signoff/` | `joisar.toml` and one configuration for each drawn leaf (`joisar_comparator.toml`, `joisar_cdac.toml`, `joisar_bootstrap.toml`), with their locked limits files, `pending` |
 | `tests/` | tests of the measurement scripts, `cases/` with their inputs and the model's parameter files, `faults/` with the planted faults |
 | `doc/` | datasheet, design review, design failures |
