@@ -154,14 +154,19 @@ def group_capacitances(wave):
     return found
 
 
+def dac_step(capacitances, extra, step_p, step_n):
+    """The top plates' differential move from the 8-unit groups' bottom-plate moves, by charge sharing."""
+    return (capacitances["p", 3] * step_p / (capacitances["p", "mim"] + extra)
+            - capacitances["n", 3] * step_n / (capacitances["n", "mim"] + extra))
+
+
 def parasitic(capacitances, step_p, step_n, step_vd):
     """Top-plate capacitance that is not MIM, alike on both sides, that gives the differential step.
 
     step_p and step_n are the 8-unit groups' bottom-plate moves, step_vd the top plates' differential move.
     """
     def predicted(extra):
-        return (capacitances["p", 3] * step_p / (capacitances["p", "mim"] + extra)
-                - capacitances["n", 3] * step_n / (capacitances["n", "mim"] + extra))
+        return dac_step(capacitances, extra, step_p, step_n)
 
     low, high = -0.5 * capacitances["p", "mim"], 2.0 * capacitances["p", "mim"]
     if not abs(predicted(high)) < abs(step_vd) < abs(predicted(low)) or predicted(low) * step_vd <= 0:
@@ -175,6 +180,25 @@ def parasitic(capacitances, step_p, step_n, step_vd):
     return (low + high) / 2
 
 
+def group_steps(wave, start, end):
+    """The 8-unit groups' bottom-plate moves, P then N, from `start` to `end` ns."""
+    return [wave(f"v(xdac_{side}.bottom3)", end) - wave(f"v(xdac_{side}.bottom3)", start) for side in SIDES]
+
+
+def kickback(wave, capacitances, extra, hold):
+    """(differential level, kick) in V over the evaluation of a kick hold and the move that ends it.
+
+    The kick is the top plates' differential change less the DAC step that the model computes for the move.
+    """
+    level = wave.vd(hold + BEFORE)
+    step_p, step_n = group_steps(wave, hold + BEFORE, hold + FIRST)
+    if min(abs(step_p), abs(step_n)) < 1e-3 or step_p * level >= 0 or step_n * level <= 0:
+        raise BlockError(f"the 8-unit group does not move against {1e3 * level:+.1f} mV in the hold at {hold} ns"
+                         f" ({1e3 * step_p:+.1f}, {1e3 * step_n:+.1f} mV)")
+    change = wave.vd(hold + FIRST) - level
+    return level, change - dac_step(capacitances, extra, step_p, step_n)
+
+
 def dac_figures(table):
     wave = Wave(table)
     capacitances = group_capacitances(wave)
@@ -186,9 +210,9 @@ def dac_figures(table):
     extras = []
     for hold in MOVE_HOLDS:
         step_vd = wave.vd(hold + SECOND) - wave.vd(hold + FIRST)
-        steps = [wave(f"v(xdac_{side}.bottom3)", hold + SECOND) - wave(f"v(xdac_{side}.bottom3)", hold + FIRST)
-                 for side in SIDES]
+        steps = group_steps(wave, hold + FIRST, hold + SECOND)
         extras.append(parasitic(capacitances, steps[0], steps[1], step_vd))
+    extra = sum(extras) / len(extras)
 
     figures = {}
     for side in SIDES:
@@ -196,7 +220,7 @@ def dac_figures(table):
             figures[f"c_{side}{group}_ff"] = 1e15 * capacitances[side, group]
     for side in SIDES:
         figures[f"c_fixed_{side}_ff"] = 1e15 * capacitances[side, "fixed"]
-    figures["c_parasitic_ff"] = 1e15 * sum(extras) / len(extras)
+    figures["c_parasitic_ff"] = 1e15 * extra
 
     holds = MOVE_HOLDS + KICK_HOLDS
     for side in SIDES:
@@ -204,7 +228,8 @@ def dac_figures(table):
                                                    - wave(f"v(in{side}_source)", hold + BEFORE)
                                                    for hold in holds) / len(holds)
 
-    kicks = sorted((wave.vd(hold + BEFORE), wave.vd(hold + FIRST) - wave.vd(hold + BEFORE)) for hold in KICK_HOLDS)
+    # kickback less the DAC step
+    kicks = sorted(kickback(wave, capacitances, extra, hold) for hold in KICK_HOLDS)
     figures["kick_points"] = len(kicks)
     for index, (level, kick) in enumerate(kicks):
         figures[f"kick_vd_mv_{index}"] = 1e3 * level

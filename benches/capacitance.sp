@@ -69,13 +69,22 @@ vclock clock 0 pwl(0 0
 * track, and its input pair draws charge from both plates alike as it does,
 * so the moves start at 1500 ns.
 * In the first two holds the 8-unit group moves on the falling edge that
-* ends the second evaluation: up at -20 mV, down at +20 mV.
+* ends the second evaluation: up at -20 mV, down at +20 mV. In each of the
+* ten kick holds it moves on the falling edge that ends the evaluation, up
+* at the five negative levels and down at the positive ones, as a decision
+* of that sign calls for, and is back on VCM 5 ns before tracking resumes.
 vup3 up3 0 pwl(0 0
 + 1500n 0 1500.2n {vdd} 1900n {vdd} 1900.2n 0
-+ 9670n 0 9670.2n {vdd} 9755n {vdd} 9755.2n 0)
++ 9670n 0 9670.2n {vdd} 9755n {vdd} 9755.2n 0
++ 10770n 0 10770.2n {vdd} 10875n {vdd} 10875.2n 0 11370n 0 11370.2n {vdd} 11475n {vdd} 11475.2n 0
++ 11970n 0 11970.2n {vdd} 12075n {vdd} 12075.2n 0 12570n 0 12570.2n {vdd} 12675n {vdd} 12675.2n 0
++ 13170n 0 13170.2n {vdd} 13275n {vdd} 13275.2n 0)
 vdn3 dn3 0 pwl(0 0
 + 2300n 0 2300.2n {vdd} 2700n {vdd} 2700.2n 0
-+ 10270n 0 10270.2n {vdd} 10355n {vdd} 10355.2n 0)
++ 10270n 0 10270.2n {vdd} 10355n {vdd} 10355.2n 0
++ 13770n 0 13770.2n {vdd} 13875n {vdd} 13875.2n 0 14370n 0 14370.2n {vdd} 14475n {vdd} 14475.2n 0
++ 14970n 0 14970.2n {vdd} 15075n {vdd} 15075.2n 0 15570n 0 15570.2n {vdd} 15675n {vdd} 15675.2n 0
++ 16170n 0 16170.2n {vdd} 16275n {vdd} 16275.2n 0)
 vup2 up2 0 pwl(0 0 3100n 0 3100.2n {vdd} 3500n {vdd} 3500.2n 0)
 vdn2 dn2 0 pwl(0 0 3900n 0 3900.2n {vdd} 4300n {vdd} 4300.2n 0)
 vup1 up1 0 pwl(0 0 4700n 0 4700.2n {vdd} 5100n {vdd} 5100.2n 0)

@@ -176,7 +176,10 @@ module joisar (
   endfunction
 
   // Sampling: each top plate holds its input and the switch's pedestal.
+  logic first_evaluation;              // none yet since the sampling edge
+
   always @(negedge sample) begin
+    first_evaluation = 1'b1;
     top[P] = vinp + 1e-3 * pedestal_mv[P];
     top[N] = vinn + 1e-3 * pedestal_mv[N];
   end
@@ -207,8 +210,11 @@ module joisar (
   // COMPARATOR
   // Decides on the rising edge of comp_clk and holds through precharge, as
   // the NOR latch does. The trip point follows the codes on the banks and the
-  // half units. Each evaluation then moves the top plates by the kickback
-  // measured at that differential voltage.
+  // half units. The first evaluation after the sampling edge then moves the
+  // top plates by the kickback measured at that differential voltage, with
+  // the DAC move that follows its decision. Later ones kick nothing, because
+  // the comparator's tail, which floats while its clock is low, has settled
+  // by then and moves no net charge.
   function automatic real kick_at(real vd_mv);
     int low;
     low = 0;
@@ -224,6 +230,7 @@ module joisar (
   initial begin
     comp_p = 1'b0;
     comp_n = 1'b0;
+    first_evaluation = 1'b1;
   end
 
   always @(posedge comp_clk) if (comp_clk === 1'b1) begin
@@ -238,7 +245,8 @@ module joisar (
       comp_p = vd_mv + noise_mv * gaussian() > trip_mv;
       comp_n = !comp_p;
     end
-    kick = 1e-3 * kick_at(vd_mv);
+    kick = first_evaluation ? 1e-3 * kick_at(vd_mv) : 0.0;
+    first_evaluation = 1'b0;
     top[P] += kick / 2.0;
     top[N] -= kick / 2.0;
 

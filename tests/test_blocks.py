@@ -37,8 +37,19 @@ def tracking_move(t, start):
     return 0
 
 
-def synthetic(drift=DRIFT):
-    """A capacitance deck's waveforms with known capacitances, parasitic, pedestals and kickback."""
+def eight_unit_move(bottoms, vcm, sign):
+    """Moves the 8-unit groups, up for a positive sign; returns the top plates' differential step."""
+    groups = {"p": GROUPS_P, "n": GROUPS_N}
+    for side, side_sign in (("p", 1), ("n", -1)):
+        bottoms[side, 3] = vcm + sign * side_sign * REFERENCE
+    return sign * sum(FF * groups[side][3] * REFERENCE / (mim(side) + EXTRA * FF) for side in "pn")
+
+
+def synthetic(drift=DRIFT, kick_move=1):
+    """A capacitance deck's waveforms with known capacitances, parasitic, pedestals and kickback.
+
+    kick_move is the direction of the move in each kick hold against the decision, 1 as in the deck.
+    """
     names = ["time", "v(top_p)", "v(top_n)", "v(inp_source)", "v(inn_source)", "charge_p", "charge_n", "v(vcm)"]
     names += [f"v(xdac_{side}.bottom{group})" for side in "pn" for group in range(4)]
     table = {name: [] for name in names}
@@ -70,11 +81,10 @@ def synthetic(drift=DRIFT):
                 vd = top["p"] - top["n"]
                 change = kick_of(1e3 * vd) * 1e-3 if t >= hold + 70 else 0.0
                 if number < 2 and t >= hold + 170:
-                    sign = 1 if number == 0 else -1
-                    for side, side_sign in (("p", 1), ("n", -1)):
-                        bottoms[side, 3] = vcm + sign * side_sign * REFERENCE
                     # the second evaluation does not kick
-                    change += sign * sum(FF * groups[side][3] * REFERENCE / (mim(side) + EXTRA * FF) for side in "pn")
+                    change += eight_unit_move(bottoms, vcm, 1 if number == 0 else -1)
+                if number >= 2 and hold + 70 <= t < hold + 175 and kick_move:
+                    change += eight_unit_move(bottoms, vcm, kick_move * (1 if value < 0 else -1))
                 top = {"p": top["p"] + change / 2, "n": top["n"] - change / 2}
 
         row = [t * 1e-9, top["p"], top["n"], source["p"], source["n"], charges["p"], charges["n"], vcm]
@@ -114,6 +124,12 @@ def test_kickback_table_in_rising_order_with_sign(figures):
     for index, level in enumerate(KICK_LEVELS):
         assert levels[index] == pytest.approx(level + offset, abs=1e-3)
         assert figures[f"kick_mv_{index}"] == pytest.approx(kick_of(level + offset), abs=1e-3)
+
+
+@pytest.mark.parametrize("kick_move", [0, -1])
+def test_kick_hold_without_the_decisions_move_fails(kick_move):
+    with pytest.raises(blocks.BlockError):
+        blocks.dac_figures(synthetic(kick_move=kick_move))
 
 
 def test_parasitic_solve_in_both_directions():

@@ -73,6 +73,16 @@ def test_group_capacitance_moves_its_transition(tmp_path):
     assert codes != list(range(32))
 
 
+def test_only_the_first_evaluation_after_sampling_kicks(tmp_path):
+    # A steady 2 mV kick moves the 16 to 17 transition, which the fifth
+    # evaluation decides, by 2 mV; a kick at every evaluation would move it by 8.
+    parameters = variant(tmp_path, {"kick_mv_0": 2, "kick_mv_1": 2})
+    edge = centre(17) - LSB_MV / 2
+    levels = [edge - 2.3, edge - 1.7] * 2
+    assert convert(tmp_path, IDEAL, levels) == [16, 16, 16, 16]
+    assert convert(tmp_path, parameters, levels) == [16, 17, 16, 17]
+
+
 def test_noise_draws_repeat_with_the_seed(tmp_path):
     parameters = variant(tmp_path, {"noise_mv": 2})
     levels = [centre(20) - LSB_MV / 2 + 0.1] * 40
