@@ -866,22 +866,19 @@ Crossings of the corners
 ------------------------
 
 The crossings that the specification's ranges allow were run once, outside
-CI, by ``make crossings`` on 2026-12-22, on the same design as the
-Performance figures (comparator from its extracted layout, the other blocks
-as schematics). Each run is ``signoff sim build/crossings/joisar_crossings.toml
-BENCH --corner CROSSING``, with 5 mismatch samples for ``trim``, and every
-locked row of its bench is held at every crossing. All 134 figures met
-their rows, the stretch rows included.
-
-The bottom-plate switches were widened after that run (Design failures,
-"Code 3 read as 2 on the delivered netlist"), so the benches that they
-touch were run again at the crossings the same day with ``python3
-benches/crossings.py --jobs 5 --only ...``: ``sampling``, ``dac``,
-``cmgen`` and ``convert`` at the seven process crossings, ``power`` and
-``pd`` at the hot ones and ``convert`` at the four supply splits, 41 runs.
-All 85 figures met their rows, and the codes, power and power-down current
-in the table below are those of the second run. The comparator's columns
-come from the first, since its benches do not see the DAC.
+CI, by ``python3 benches/crossings.py --jobs 5`` (the command of ``make
+crossings``) on 2026-12-23, on the drawn signal path: the comparator, the
+DAC halves and the switches from their extracted layouts and the CM
+generator as its schematic, with the circuits of commit 61d53c4 (the
+commits after it change the model, the faults and the documents, which
+these benches do not use). Each run is ``signoff sim
+build/crossings/joisar_crossings.toml BENCH --corner CROSSING``, with 5
+mismatch samples for ``trim``: the block benches and ``convert`` at the
+seven process crossings, ``power`` and ``pd`` at the hot ones and
+``convert`` at the four supply splits, 62 runs. Every locked row of each
+bench and every project row of ``signoff/joisar.toml`` on it is held at
+every crossing. All 134 figures met their rows, the stretch rows included,
+and the whole run took about 25 minutes.
 
 .. list-table::
    :header-rows: 1
@@ -895,31 +892,31 @@ come from the first, since its benches do not see the DAC.
      - Power on vdda (uW)
      - Power-down current (nA)
    * - ss, 1.62 V, 85 C
-     - 0.40
-     - 18.8
+     - 0.65
+     - 18.9
      - 0.32
      - 3.94
      - 10
      -
-     - 0.37
+     - 0.40
    * - ff, 1.62 V, 85 C
-     - 0.58
+     - 0.70
      - 22.0
      - 0.33
      - 3.02
      - 10
-     - 11.0
-     - 1.10
+     - 11.4
+     - 1.21
    * - ff, 1.62 V, -20 C
-     - 0.43
+     - 0.57
      - 18.5
      - 0.23
-     - 3.28
+     - 3.29
      - 10
      -
      -
    * - sf, 1.8 V, 27 C
-     - 0.63
+     - 0.45
      - 21.9
      - 0.26
      - 2.96
@@ -927,45 +924,45 @@ come from the first, since its benches do not see the DAC.
      -
      -
    * - fs, 1.8 V, 27 C
-     - 0.55
+     - 0.62
      - 17.6
      - 0.27
-     - 3.12
+     - 3.13
      - 10
      -
      -
    * - ss, res and cap low, 1.62 V, -20 C
-     - 0.33
-     - 15.7
+     - 0.53
+     - 15.8
      - 0.22
-     - 4.21
+     - 4.22
      - 10
      -
      -
    * - ff, res and cap high, 1.98 V, 85 C
-     - 0.85
-     - 24.0
+     - 0.53
+     - 23.9
      - 0.34
-     - 2.48
+     - 2.49
      - 10
-     - 18.5
-     - 1.42
+     - 19.1
+     - 1.89
    * - ff, vdda 1.98 V, vddd 1.62 V, 85 C
      -
      -
      -
      -
      - 10
-     - 20.6
-     - 1.71
+     - 21.2
+     - 1.86
    * - ff, vdda 1.62 V, vddd 1.98 V, 85 C
      -
      -
      -
      -
      - 10
-     - 11.7
-     - 1.10
+     - 12.1
+     - 1.52
    * - ss, vdda 1.98 V, vddd 1.62 V, -20 C
      -
      -
@@ -984,11 +981,11 @@ come from the first, since its benches do not see the DAC.
      -
 
 The split-supply crossings keep the res and cap setting of their locked
-corner. Over the crossings the pre-trim sigma of 5 samples lies between 0.84
-and 1.61 mV, the CM buffer's phase margin between 62.0 and 72.7 degrees,
-the top-plate CM shift between -5.7 and 1.8 mV, the spread of the 8-unit
-step between 1.12 and 1.71 %, the tracking error under 0.013 mV and the
-DAC settling error under 0.048 mV. ``trim_p`` = 8 and ``trim_n`` = 8 move
+corner. Over the crossings the pre-trim sigma of 5 samples lies between 1.14
+and 1.32 mV, the CM buffer's phase margin between 62.5 and 73.2 degrees,
+the top-plate CM shift between -5.6 and 1.9 mV, the spread of the 8-unit
+step between 1.11 and 1.67 %, the tracking error under 0.016 mV and the
+DAC settling error under 0.047 mV. ``trim_p`` = 8 and ``trim_n`` = 8 move
 the code by one or two codes in the stated direction everywhere.
 
 Simulating the macro
