@@ -95,13 +95,18 @@ def transition(records):
     """
     below = [one["input_mv"] for one in records if one["code"] < MIDSCALE]
     above = [one["input_mv"] for one in records if one["code"] >= MIDSCALE]
+    return bracket(below, above, f"code {MIDSCALE}")
+
+
+def bracket(below, above, what):
+    """(mV, width in mV, bracketed) of a transition between inputs that read below it and above it."""
     if not below:
         return min(above), 0.0, False
     if not above:
         return max(below), 0.0, False
     low, high = max(below), min(above)
     if low >= high:
-        raise WaveError(f"code 16 or more at {high:.4f} mV but less at {low:.4f} mV")
+        raise WaveError(f"{what} or more at {high:.4f} mV but less at {low:.4f} mV")
     return (low + high) / 2, high - low, True
 
 

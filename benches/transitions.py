@@ -9,6 +9,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import blocks
+import calibration
 import conversions
 import model
 
@@ -73,14 +74,10 @@ def transition(records, lower):
             raise TransitionError(f"code {one['code']} at {one['input_mv']:+.4f} mV, next to {name(lower)}")
     below = [one["input_mv"] for one in records if one["code"] == lower]
     above = [one["input_mv"] for one in records if one["code"] == lower + 1]
-    if not below:
-        return min(above), 0.0, False
-    if not above:
-        return max(below), 0.0, False
-    low, high = max(below), min(above)
-    if low >= high:
-        raise TransitionError(f"code {lower + 1} at {high:.4f} mV but {lower} at {low:.4f} mV")
-    return (low + high) / 2, high - low, True
+    try:
+        return calibration.bracket(below, above, f"code {lower + 1}")
+    except conversions.WaveError as error:
+        raise TransitionError(str(error)) from None
 
 
 def logged_conversions(log):
