@@ -732,9 +732,13 @@ The model works on the two top plates as charge sharing:
   the top-plate difference plus a Gaussian noise sample exceeds the trip
   point, offset + trim_p step_p - trim_n step_n. The decision holds
   through precharge, as the NOR latch does.
-- Each evaluation then moves the top plates by the kickback measured at
-  that differential voltage, interpolated between ten levels. This
-  carries the growth of the 8-unit step toward full scale.
+- The first evaluation after the sampling edge then moves the top plates
+  by the kickback measured at that differential voltage, interpolated
+  between ten levels. The later evaluations of a conversion add no kick,
+  because the comparator's tail node has settled by then and its charge
+  returns within the cycle. The table is measured with the decision's
+  8-unit move after the evaluation, as in a conversion, so it carries the
+  growth of the 8-unit step toward full scale.
 - The trip point follows the banks that the logic drives, so in a search
   it follows the trial code and the half units (half_p step up, half_n
   step down). While ``cal_short`` is high both top plates sit at their
@@ -767,16 +771,23 @@ A missing, repeated, unknown or unreadable parameter stops the simulation.
      - the ``noise`` deck, an estimate from ``.noise``, without mismatch
    * - ``c_p3_ff`` to ``c_n0_ff``, ``c_fixed_p_ff``, ``c_fixed_n_ff``
      - each group's and each fixed unit's capacitance
-     - charge drawn while tracking as each group and then VCM moves
+     - charge drawn while tracking as each group and then VCM moves up,
+       back, down and back, with the four edges weighted +1, -1, -1 and
+       +1 so that a drifting leakage cancels
    * - ``c_parasitic_ff``
      - top-plate capacitance that is not MIM, once the comparator has run
-     - the 8-unit move after an evaluation, less that cycle's kickback
+     - the 8-unit move after a second evaluation, which kicks the plates
+       by less than 0.003 mV
    * - ``pedestal_p_mv``, ``pedestal_n_mv``
      - top plate less input after the sampling edge
      - the sampling events of the same deck
    * - ``kick_points``, ``kick_vd_mv_N``, ``kick_mv_N``
-     - top-plate difference and its change over one comparator cycle
-     - one evaluation at each of ten levels from -120 to +120 mV
+     - top-plate difference and the kick of the first evaluation after
+       the sampling edge
+     - one evaluation at each of ten levels from -120 to +120 mV, each
+       followed by the 8-unit move that its decision calls for; the kick
+       is the change over the cycle less the DAC step that the model
+       computes for that move
 
 The ``model`` bench (``benches/model.py``) simulates the comparator, both
 DAC halves and their sampling switches through signoff at a corner and
@@ -791,13 +802,11 @@ layout. ``tests/cases/model_typical.params`` is such a file from the tt
 run of mismatch sample 1.
 
 The model leaves out tracking error, DAC settling, the wake-up of VCM and
-the boost capacitors, leakage in the hold, and the dependence of the
-kickback on the previous decision. At tt its first 8-unit step falls 0.3
-to 0.5 mV short of the transistors' at ±124 mV and under 0.1 mV short at
-±12 mV, from the parameters of mismatch sample 1 of a CI run before the
-trim search against the ``convert`` run of that run (not renewed since),
-because the kickback's recovery during precharge depends on where the DAC
-has moved the plates.
+the boost capacitors, leakage in the hold, and any kick after the first
+evaluation. The project row ``model_transitions`` holds its transitions
+0|1, 14|15, 15|16, 16|17 and 30|31 within 0.3 mV of the transistors' at
+tt without mismatch (the ``transitions`` bench bisects each on the whole
+circuit within 0.4 mV of the model's, in five conversions).
 
 SAR control
 -----------
@@ -1028,8 +1037,8 @@ Not yet verified
 - The CM generator is not drawn and is judged on its schematic, and the
   wiring between the blocks is an estimate in ``spice/joisar_core.spice``
   (5 fF on each top plate, 15 fF on VCM) until the core is assembled.
-- The real-number model leaves out tracking, settling, wake-up and the
-  kickback's dependence on the previous decision, as listed under
+- The real-number model leaves out tracking, settling, wake-up and any
+  kick after the first evaluation of a conversion, as listed under
   Real-number model.
 - The trim search leaves up to 1.44 mV at ff_hot over 20 samples on
   transistors, close to the 1.5 mV limit. The part of that error that

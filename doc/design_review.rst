@@ -272,7 +272,9 @@ decks of each block in its conversion context. These cases came out of it.
      - moves the model's transitions by up to 1 mV
      - The model's deck moves the group after an evaluation, takes the
        kickback over one comparator cycle at ten levels, and the model
-       applies it at each evaluation.
+       applies it at each evaluation. Since the review of the drawn
+       signal path it applies it at the first evaluation only (row 2
+       there).
      - ``model_agreement`` at every corner. ``tests/test_blocks.py`` holds
        the deck's reading to a known answer.
    * - 2
@@ -406,3 +408,47 @@ project's measured figures before the search was built.
        logic bench checks that a pin change reaches the banks outside a
        search and never during one.
      - ``logic_reset`` and ``logic_bench``.
+
+Review of the drawn signal path
+-------------------------------
+
+The model's parameters were read against the drawn DAC halves and
+switches, at tt without mismatch, and its transitions were bisected
+against the transistors'. These cases came out of it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 12 26 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The ``model`` bench splits two identical DAC halves differently:
+       the 8-unit group 482.1 fF on the P half against 478.6 fF on the N
+       half, the fixed units 57.8 and 61.5 fF, with equal totals. The
+       model's transitions beside mid-scale then sit about 0.6 mV from
+       the transistors', and its DNL shows a dip at code 15.
+     - moves the model's DNL and its agreement beside mid-scale
+     - Each group and VCM move up, back, down and back, and the four
+       edges are weighted so that the comparator tail's drifting charge
+       cancels (Design failures, "Model's DAC halves split by 3.6 fF at
+       tt"). The halves agree within 0.12 fF.
+     - ``model_transitions``; ``tests/test_blocks.py`` with a drifting
+       leakage in its synthetic waveform.
+   * - 2
+     - With the split repaired, the model's 14|15 and 16|17 transitions
+       still lay 0.49 and 0.54 mV inside the transistors'. The model
+       kicks the plates at all five evaluations of a conversion, while
+       the transistors kick only at the first one after the sampling
+       edge, and the kick table was measured without the DAC move that
+       follows the decision.
+     - breaks the model's agreement beside mid-scale by 0.5 mV
+     - The model kicks at the first evaluation only, and the table is
+       measured with the decision's 8-unit move, less the model's own
+       DAC step. The worst transition difference fell to 0.037 mV.
+     - ``model_transitions`` (0.3 mV at most) at tt;
+       ``tests/test_model.py`` and ``tests/test_blocks.py``.
+

@@ -620,3 +620,24 @@ that the transistors do not have.
   takes its top-plate wire loads from ``spice/joisar_core.spice``, since a
   copy of the old 12 fF estimate had made the whole circuit's steps 0.6 %
   larger than the model's.
+
+Model's transitions inside the transistors' beside mid-scale
+------------------------------------------------------------
+
+The first run of the ``transitions`` bench at tt on the extracted views
+gave the model's 14|15 and 16|17 transitions 0.49 and 0.54 mV inside the
+transistors', and its ends 0.29 mV outside, against 0.3 mV allowed.
+
+- Cause: the model kicked the top plates at all five evaluations of a
+  conversion. The transistors kick only at the first evaluation after the
+  sampling edge, because the comparator's tail floats while its clock is
+  low and has settled by the later evaluations: at a fixed input of
+  -120 mV the first evaluation kicked +0.71 mV and the next four -0.001 mV
+  each. The kick table was also measured without the 8-unit move that
+  follows the decision in a conversion.
+- Fix: the model kicks at the first evaluation after each sampling edge
+  only, and each kick hold of the capacitance deck moves the 8-unit group
+  as the decision calls for, the kick being the change over the cycle less
+  the DAC step that the model computes. The worst transition difference
+  fell to 0.037 mV, and the model's DNL at tt without mismatch from 0.099
+  to 0.045 LSB.
