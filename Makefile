@@ -13,6 +13,7 @@ LOGIC := build/sim/joisar_sar.vvp
 FLOW_CDL := build/flow/results/sky130hd/joisar_sar/base/6_final.cdl
 CONFIG := signoff/joisar.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+LEAF_CONFIGS := $(filter-out $(CONFIG),$(CONFIGS))
 
 .PHONY: all views netlists logic layout layout-plot flow convert wake-phases cal-samples side-runs crossings test unit signoff plots clean
 
@@ -107,18 +108,25 @@ unit:
 	python3 -m pytest -q tests
 
 # Every configuration runs whole and side by side, even after one has
-# failed; each log is printed in turn once all have ended.
-signoff: views
-	@mkdir -p build/logs; pids=(); \
-	for config in $(CONFIGS); do \
+# failed; each log is printed in turn once all have ended. The leaves'
+# configurations start at once, and joisar.toml once the flow has built the
+# gate netlist that it compares with the committed one.
+signoff: netlists logic layout
+	@mkdir -p build/logs; pids=(); status=0; \
+	for config in $(LEAF_CONFIGS); do \
 	  signoff run $$config > build/logs/$$(basename $$config .toml).log 2>&1 & pids+=($$!); \
 	done; \
-	status=0; for pid in "$${pids[@]}"; do wait $$pid || status=1; done; \
+	if $(MAKE) --no-print-directory flow > build/logs/flow.log 2>&1; then \
+	  signoff run $(CONFIG) > build/logs/joisar.log 2>&1 || status=1; \
+	else \
+	  status=1; { cat build/logs/flow.log; echo "the flow failed, so $(CONFIG) was not run"; } > build/logs/joisar.log; \
+	fi; \
+	for pid in "$${pids[@]}"; do wait $$pid || status=1; done; \
 	for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; cat build/logs/$$(basename $$config .toml).log; \
 	done; exit $$status
 
-test: views unit signoff
+test: unit signoff
 
 # The plots read the runs of the last whole signoff run.
 plots:

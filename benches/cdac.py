@@ -18,8 +18,8 @@ CODES = 32
 # Each setting lasts SETTING and is followed by as long at VCM, from which
 # the level is taken, so that a slow drift of the held charge drops out.
 FIRST = 600
-SETTING = 100
-SETTLED = 90
+SETTING = 60
+SETTLED = 55
 EDGE = 0.2
 
 

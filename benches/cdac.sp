@@ -43,7 +43,7 @@ cwire top vssa 5f
 
 .control
 save v(top)
-tran 0.2n 6900n 0 0.2n
+tran 0.2n 4400n 0 0.2n
 linearize v(top)
 set wr_singlescale
 set wr_vecnames

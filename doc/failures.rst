@@ -641,3 +641,23 @@ transistors', and its ends 0.29 mV outside, against 0.3 mV allowed.
   the DAC step that the model computes. The worst transition difference
   fell to 0.037 mV, and the model's DNL at tt without mismatch from 0.099
   to 0.045 LSB.
+
+CI over its half-hour aim with the drawn leaves
+-----------------------------------------------
+
+The first clean-clone CI run with the DAC halves and switches extracted
+took 2,105 s, 1,863 s of it in the ``spec`` check of
+``signoff/joisar.toml``, against an aim of 30 minutes.
+
+- Cause: the new configurations added about an hour of simulation, the 60
+  ``cdac`` runs alone about 50 s each, and every whole-circuit run grew
+  with the extracted leaves. The leaves' configurations waited for the
+  flow, which runs on one core for about three minutes, and the
+  ``transitions`` bench, listed last, ran on alone for four minutes at the
+  end.
+- Fix: the ``cdac`` bench holds each setting for 60 ns instead of 100 ns,
+  which moved its DNL and LSB by under 0.001 LSB and 0.0001 mV at tt and
+  ff_hot and took two fifths off each run. The leaves' configurations
+  start as soon as their layouts are drawn, while the flow runs, and the
+  ``transitions`` and ``tracking`` rows come next to the macro rows in
+  ``signoff/joisar.toml``, so their runs start with the long ones.
