@@ -3,7 +3,6 @@
 
 import os
 import sys
-from pathlib import Path
 
 import blocks
 import calibration
@@ -53,10 +52,7 @@ def compare(records, codes):
 
 def main():
     try:
-        environment = blocks.environment_from(os.environ)
-        folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
-        vddd = float(os.environ["SIGNOFF_VDDD"])
-        seed = model.seed_from(os.environ)
+        environment, folder, vddd, seed = model.whole_circuit_run(os.environ)
     except (blocks.BlockError, KeyError, ValueError) as error:
         print(f"agree: environment not set: {error}", file=sys.stderr)
         return 2

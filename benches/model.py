@@ -151,6 +151,12 @@ def seed_from(variables):
     return int(text) if text.strip() else 1
 
 
+def whole_circuit_run(variables):
+    """The environment, run folder, logic supply and seed that signoff gives a whole-circuit command bench."""
+    return (blocks.environment_from(variables), Path(variables["SIGNOFF_DIR"]).resolve(),
+            float(variables["SIGNOFF_VDDD"]), seed_from(variables))
+
+
 def main():
     try:
         environment = blocks.environment_from(os.environ)

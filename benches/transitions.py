@@ -6,7 +6,6 @@ import os
 import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
-from pathlib import Path
 
 import blocks
 import calibration
@@ -154,10 +153,7 @@ def largest(values):
 
 def main():
     try:
-        environment = blocks.environment_from(os.environ)
-        folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
-        vddd = float(os.environ["SIGNOFF_VDDD"])
-        seed = model.seed_from(os.environ)
+        environment, folder, vddd, seed = model.whole_circuit_run(os.environ)
     except (blocks.BlockError, KeyError, ValueError) as error:
         print(f"transitions: environment not set: {error}", file=sys.stderr)
         return 2
