@@ -207,6 +207,17 @@ capacitance that is not MIM. These figures were read from
 ``build/extracted/joisar_cdac.spice``, written by ``signoff extract
 signoff/joisar_cdac.toml joisar_cdac`` on this layout.
 
+The half's own linearity is held by the ``cdac`` bench of
+``signoff/joisar_cdac.toml`` (``benches/cdac.py``). It samples 0.9 V on
+the extracted half through the extracted switch, with the extracted
+comparator in precharge on the plate and 5 fF of estimated wiring, and
+then sets in turn the 31 group settings behind the ADC's transitions: for
+the transition into code c, the group of every bit above c's lowest set bit
+is moved as that bit calls for and the others stay on VCM. Each setting
+lasts 60 ns and is followed by 60 ns on VCM, and the transition is the top
+plate's move from the mean of the VCM levels around it. The DNL is taken on
+the line through both end transitions.
+
 .. figure:: cdac_layout.png
 
    The drawn DAC half, from ``build/layout/joisar_cdac.gds``. Drawn by
@@ -293,8 +304,8 @@ Ports
 
 One LSB is Vr times the DAC gain divided by 16. Vr was set at the mean of
 the ss_cold and ff_hot gains on the schematic, and the LSB that the
-``convert`` bench measures with the extracted comparator is 8.01 mV at
-ss_cold, 7.98 mV at tt and 7.93 mV at ff_hot.
+``convert`` bench measures on the drawn signal path is 7.98 mV at
+ss_cold, 7.94 mV at tt and 7.90 mV at ff_hot (Performance).
 
 ``vdda`` and ``vddd`` may take any values within their range, in either
 order. Every PMOS on ``vdda`` whose gate a logic signal drives is 0.25 um
@@ -398,8 +409,9 @@ corner, and this is the phase that the ``wake_up`` row and the project row
 
    VCM and ``valid`` after power-down release at tt, with the first
    ``start`` 0.45 us after release, from the ``wake`` run of the CI run
-   named under Performance. CM generator and DAC as schematics,
-   comparator from its extracted layout. Drawn by ``doc/plots.py``.
+   named under Performance, with the comparator, the DAC halves and the
+   switches from their extracted layouts and the CM generator as its
+   schematic. Drawn by ``doc/plots.py``.
 
 Trim search
 -----------
@@ -481,15 +493,20 @@ Modes combine as follows:
 The short is a third ``joisar_bootstrap`` between the two top plates, with
 its boost capacitor on ``top_p``, because a switch gated from ``vdda`` has
 0.72 V of gate drive at ss_cold against about 0.85 V of threshold. In a
-conversion it is off and adds 0.57 to 0.68 fF to ``top_p`` and half that to
-``top_n``, under 0.07 % of a half's capacitance, and it leaks at most
+conversion it is off. On the drawn switch it adds 0.90 fF to ``top_p`` and
+0.74 fF to ``top_n`` at tt, under 0.1 % of a half's capacitance (``short``
+deck at tt on the extracted switch with the DAC as its schematic, no row);
+on the schematic it added 0.57 to 0.68 fF and half that, and leaked at most
 6.4 uV of the plates' difference over 1 us at ff_hot (``short`` runs of
-``make side-runs`` on 2026-12-22 at the three corners, schematic, no row). As it closes, its boost capacitor draws charge from the plates and
-moves their common mode down by 14 to 16 mV, and it settles 128 mV across
-the plates to 0.1 mV within 10 to 18 ns (``cal`` runs at the three
-corners). The search therefore trims at about 885 mV of common mode against
-the 900 mV of a conversion, and the residual rows below are measured on
-conversions, which include that difference.
+``make side-runs`` on 2026-12-22, not run again on the drawn switch). As it
+closes, its boost capacitor draws charge from the plates and moves their
+common mode down by 17 to 18 mV at ss_cold, 19 to 20 mV at tt and 21 to
+22 mV at ff_hot on the drawn switch, against 14 to 16 mV on the schematic,
+and it settles 128 mV across the plates to 0.1 mV within 9 to 43 ns, the
+longest at ss_cold (``cal`` runs of the CI run named under Performance).
+The search therefore trims about 20 mV below the 900 mV of a conversion,
+and the residual rows below are measured on conversions, which include
+that difference.
 
 The table gives the mid-scale transition's distance from zero after a
 search, with the found code on the pins, over 20 mismatch samples at each
@@ -541,10 +558,15 @@ comes from the shift of the trip point between the search's common mode,
 about 15 mV lower, and that of a conversion, and from the half units'
 own mismatch. These two were not separated.
 
-In the clean-clone CI run named under Performance, the ``cal`` row over its
-five fixed-seed samples gave a worst residual of 0.44 mV at tt, 0.56 mV
-at ss_cold and 0.69 mV at ff_hot, with searches of both signs at every
-corner. Without mismatch the search returned code 0 at all three corners,
+In the clean-clone CI run named under Performance, on the drawn signal
+path, the ``cal`` row over its five fixed-seed samples gave a worst
+residual of 0.56 mV at tt, 0.44 mV at ss_cold and 1.44 mV at ff_hot, with
+searches of both signs at every corner. On the schematic views the same
+row had given 0.44, 0.56 and 0.69 mV. At ff_hot four of the five samples
+now leave 0.94 to 1.44 mV, more than half of the 1.6 mV mean step, so by
+that step the neighbouring code would have been nearer. This is the mark
+of the trip point's shift with the search's lower common mode, which the
+drawn short makes larger. Without mismatch the search returned code 0 at all three corners,
 with 128 mV and with 0 mV at its sampling edge, and the plates' difference
 at the first comparison was 0.005 mV at ss_cold. The model's noiseless
 search gave the same code as the transistors at every corner
@@ -554,7 +576,7 @@ The model gives the statistics with noise. In the same run the ``model``
 bench ran 1,000 searches in a row for each of 20 mismatch samples at each
 corner, with its comparator noise from ``.noise``, and found each returned
 code's noiseless mid-scale transition. The worst over the 20,000 searches
-of a corner was 1.12 mV at tt, 0.96 mV at ss_cold and 1.38 mV at ff_hot
+of a corner was 0.99 mV at tt, 1.02 mV at ss_cold and 1.43 mV at ff_hot
 (``model_cal_residual``), and in some samples the noise split the searches
 between two neighbouring codes, as it must for an offset near half a step.
 The model does not carry the common-mode shift of the short, so its
@@ -564,17 +586,20 @@ residuals are not a bound on the transistors' part of the error that the
 Performance
 -----------
 
-Figures from one ``.ci/run`` on a clean clone on 2026-12-22, the run of
-2,704 s with the macro deck split in two, which ran ``signoff run`` whole
-on ``signoff/joisar.toml`` and on ``signoff/joisar_comparator.toml``. The comparator is simulated from its
-extracted layout (capacitance only) in every row. The model's rows come from
-the real-number model, on parameters that block simulations in the same run
-gave at the same corner and mismatch sample; the model's agreement row
-compares it with the whole circuit on transistors. The bootstrap switches,
-the DAC halves and the CM generator are not drawn yet and are simulated from
-their schematics, with junction areas from the kit's symbols and estimated
-wire loads on the top plates and VCM. The noise figure is an estimate from
-``.noise``, because ngspice has no periodic noise analysis.
+Figures from one ``.ci/run`` on a clean clone on 2026-12-23, at commit
+bfbc476, which ran ``signoff run`` whole on ``signoff/joisar.toml`` and on
+the configurations of the three drawn leaves. The comparator, the DAC
+halves and the sampling switches are simulated from their extracted
+layouts (capacitance only) in every row, and the DAC-half and tracking
+rows are those of the leaves' own configurations, each loaded by its next
+stage. The CM generator is not drawn yet and is simulated from its
+schematic, with junction areas from the kit's symbols, and the wiring
+between the blocks is an estimate (5 fF on each top plate, 15 fF on VCM).
+The model's rows come from the real-number model, on parameters that block
+simulations in the same run gave at the same corner and mismatch sample;
+the model's agreement row compares it with the whole circuit on
+transistors. The noise figure is an estimate from ``.noise``, because
+ngspice has no periodic noise analysis.
 
 .. list-table::
    :header-rows: 1
@@ -609,6 +634,16 @@ wire loads on the top plates and VCM. The noise figure is an estimate from
      -
      - 4.21
      -
+   * - DNL of one DAC half, worst of 20 samples (LSB)
+     - 0.25 max
+     - 0.0089
+     - 0.0091
+     - 0.0091
+   * - Tracking error after a full-scale step (mV)
+     - 0.1 max
+     - 0.002
+     - 0.021
+     - 0.003
    * - Exact codes at ten code centres
      - 10 of 10
      - 10
@@ -623,17 +658,17 @@ wire loads on the top plates and VCM. The noise figure is an estimate from
      - 200 max at ff_hot
      -
      -
-     - 1.88
+     - 1.89
    * - Active power on vdda at 1 MS/s (uW)
      - 40 max at tt
-     - 14.6
+     - 15.1
      -
      -
    * - CM buffer phase margin (deg)
      - 45 min
-     - 69.2
-     - 70.8
-     - 65.5
+     - 69.6
+     - 71.2
+     - 66.0
    * - Model codes equal to transistor codes
      - 10 of 10
      - 10
@@ -641,24 +676,29 @@ wire loads on the top plates and VCM. The noise figure is an estimate from
      - 10
    * - DNL on the model, worst of 20 samples (LSB)
      - 0.25 max
-     - 0.109
-     - 0.105
-     - 0.120
+     - 0.054
+     - 0.044
+     - 0.074
    * - INL on the model, worst of 20 samples (LSB)
      -
-     - 0.096
-     - 0.102
-     - 0.125
+     - 0.059
+     - 0.046
+     - 0.074
 
-The drawn comparator has no DRC error in the kit's KLayout deck or in
-Magic's full rules, and its extraction matches the schematic.
+Each drawn leaf has no DRC error in the kit's KLayout deck or in Magic's
+full rules, and its extraction matches its schematic.
 
 Active power at tt divides into 8.4 uW for the comparator, 5.7 uW for the
-CM generator, 0.3 uW for the DAC drivers and 0.2 uW for the sampling
-switches, as the ``power`` bench of the same run printed them. The
-comparator's share grew from 4.1 uW in the previous whole run, on the
-schematic, because its latch and output stages were sized for the drawn
-wiring (Design failures, "Slow decision on the drawn comparator").
+CM generator, 0.6 uW for the DAC drivers and 0.4 uW for the sampling
+switches, as the ``power`` bench of the same run printed them. The DAC's
+and the switches' shares doubled from 0.3 and 0.2 uW on their schematics,
+from the wiring of their drawn drivers and inverters.
+
+The LSB that the ``convert`` bench measures is 7.94 mV at tt, 7.98 mV at
+ss_cold and 7.90 mV at ff_hot, about 0.4 % below the schematic's, because
+each extracted DAC unit carries about 1.1 fF more between its plates (the
+top plate's wiring over the unit's own bottom plate, alike in every group)
+while Vr stays at 132.3 mV.
 
 .. figure:: offset_trim.png
 
@@ -669,43 +709,75 @@ wiring (Design failures, "Slow decision on the drawn comparator").
 .. figure:: conversion.png
 
    Top-plate differential voltage during the conversion of +44 mV at tt,
-   from the ``convert`` run of the same run, with the comparator from its
-   extracted layout and the other blocks as schematics. Drawn by
-   ``doc/plots.py``. The small steps at each evaluation come from the
-   comparator's input capacitance, which grows as the precharged nodes fall
-   and scales the residue by about 4 % without changing its sign.
+   from the ``convert`` run of the same run, with the comparator, the DAC
+   halves and the switches from their extracted layouts and the CM
+   generator as its schematic. Drawn by ``doc/plots.py``. The small steps
+   at each evaluation come from the comparator's input capacitance, which
+   grows as the precharged nodes fall and scales the residue by about 4 %
+   without changing its sign.
 
 Transfer nonlinearity
 ---------------------
 
 The 8-unit step on the top plates grows toward full scale. Over the ten
-conversions of the ``convert`` runs of the same CI run it spans 63.31 to
-64.18 mV at tt (1.37 %), 63.63 to 64.44 mV at ss_cold (1.26 %) and 62.92
-to 63.86 mV at ff_hot (1.50 %). A project row holds this spread under 2 %.
-Most of it comes from the comparator's kickback. Over one clock cycle an
-evaluation moves the top-plate difference toward zero in proportion to it,
-by about 0.6 mV at 120 mV at tt, so the first step after a full-scale
-sample is the longest. Once the comparator has run, its input pair also
-holds about 1 % more capacitance on each top plate than before the first
-clock.
+conversions of the ``convert`` runs of the same CI run it spans 63.09 to
+63.95 mV at tt (1.35 %), 63.44 to 64.23 mV at ss_cold (1.25 %) and 62.67
+to 63.60 mV at ff_hot (1.47 %). A project row holds this spread under 2 %.
+Most of it comes from the comparator's kickback. The first evaluation
+after the sampling edge moves the top-plate difference toward zero in
+proportion to it, by about 0.8 mV at 120 mV at tt once the 8-unit group
+has moved, so the first step after a full-scale sample is the longest.
+Once the comparator has run, its input pair also holds about 1 % more
+capacitance on each top plate than before the first clock.
 
 The real-number model carries both, from the ``model`` bench's block
 simulations, and gives the DNL and INL below over a 4,096-point ramp. Over
-the 20 mismatch samples of each corner the largest DNL is 0.125 LSB at tt,
-0.105 LSB at ss_cold and 0.128 LSB at ff_hot, and the largest INL 0.108,
-0.088 and 0.130 LSB. The largest DNL sits at code 15, beside the sign
-transition, and comes from the kickback rather than from the mismatch of
-the MIM units: without mismatch the model gives 0.099 LSB at tt (project
-row ``model_dnl_typical``).
+the 20 mismatch samples of each corner the largest DNL is 0.054 LSB at tt,
+0.044 LSB at ss_cold and 0.074 LSB at ff_hot, and the largest INL 0.059,
+0.046 and 0.074 LSB. Without mismatch the model gives 0.045 LSB at tt
+(project row ``model_dnl_typical``). The DAC half's own transfer, measured
+on the extracted half by the ``cdac`` bench, keeps its DNL under 0.01 LSB
+at every corner and sample, so the model's DNL comes from the comparator's
+kickback, not from the array.
+
+The model's transitions lie within 0.04 mV of the transistors' at tt
+without mismatch, in the ``transitions`` run of the same CI run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Transition
+     - Transistors (mV)
+     - Model (mV)
+     - Model less transistors (mV)
+   * - 0|1
+     - -119.011
+     - -118.999
+     - +0.013
+   * - 14|15
+     - -7.855
+     - -7.892
+     - -0.037
+   * - 15|16
+     - +0.038
+     - +0.050
+     - +0.012
+   * - 16|17
+     - +7.996
+     - +7.983
+     - -0.013
+   * - 30|31
+     - +119.112
+     - +119.125
+     - +0.013
+
+The transistors' transitions are bisected to brackets of about 0.025 mV.
 
 .. figure:: transfer.png
 
    Transfer, DNL and INL on the model at tt for the mismatch sample with
-   the largest DNL of the 20 (sample 19, 0.109 LSB), on the parameters
-   of the ``model`` runs of the same run. That run's bench kept only its
-   last runner output, so the ramp was run again by the model alone on the
-   same parameters and seed, and gave the same DNL; the bench now keeps
-   the ramp's own files. Drawn by ``doc/plots.py``.
+   the largest DNL of the 20 (sample 15, 0.054 LSB), from the ``model``
+   run of that sample in the same run. Drawn by ``doc/plots.py``.
 
 Real-number model
 -----------------
@@ -1040,7 +1112,12 @@ Not yet verified
 - The real-number model leaves out tracking, settling, wake-up and any
   kick after the first evaluation of a conversion, as listed under
   Real-number model.
-- The trim search leaves up to 1.44 mV at ff_hot over 20 samples on
-  transistors, close to the 1.5 mV limit. The part of that error that
-  comes from the short's common-mode shift and the half units' mismatch
-  was not separated, and the model does not carry the shift.
+- The trim search leaves up to 1.44 mV at ff_hot over the five CI
+  samples on the drawn signal path, close to the 1.5 mV limit, and the
+  model's worst over 20,000 searches there is 1.43 mV. The part of that
+  error that comes from the short's common-mode shift and the half units'
+  mismatch was not separated, and the model does not carry the shift.
+- The wake-up phase table, the side runs (the short's leakage, the
+  delivered netlist's supply currents in power-down) and their figures
+  come from the schematic views of 2026-12-22 and were not run again on
+  the drawn signal path.

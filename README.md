@@ -68,77 +68,92 @@ Icarus or its gate netlist from the flow.
 | trim headroom, smallest of 20 samples | ≥ 0 mV | extracted | 15.15 | 11.25 | 19.27 |
 | comparator noise, estimate from .noise | ≤ 0.6 mV rms (stretch 0.4) | extracted | 0.27 | 0.22 | 0.34 |
 | decision time at 1 mV (stretch) | ≤ 5 ns at ss_cold | extracted | | 4.21 | |
+| DNL of one DAC half's own transfer, worst of 20 samples (`cdac_dnl`) | ≤ 0.25 LSB | extracted | 0.0089 | 0.0091 | 0.0091 |
+| tracking error after a full-scale step (`tracking`, in both `joisar_bootstrap.toml` and `joisar.toml`) | ≤ 0.1 mV | extracted | 0.002 | 0.021 | 0.003 |
 | exact codes at the ten code centres (`codes`, `codes_typical`) | 10 of 10 | circuit | 10 | 10 | 10 |
 | wake-up | ≤ 2 us | circuit | 1.05 | 1.05 | 1.05 |
-| power-down current on vdda | ≤ 200 nA at ff_hot | circuit | | | 1.88 |
-| active power on vdda at 1 MS/s | ≤ 40 uW at tt | circuit | 14.6 | | |
-| CM buffer phase margin | ≥ 45 deg | circuit | 69.2 | 70.8 | 65.5 |
+| power-down current on vdda | ≤ 200 nA at ff_hot | circuit | | | 1.89 |
+| active power on vdda at 1 MS/s | ≤ 40 uW at tt | circuit | 15.1 | | |
+| CM buffer phase margin | ≥ 45 deg | circuit | 69.6 | 71.2 | 66.0 |
 | model codes equal to transistor codes | 10 of 10 | model and circuit | 10 | 10 | 10 |
-| DNL over a 4,096-point ramp, worst of 20 samples | ≤ 0.25 LSB | model | 0.109 | 0.105 | 0.120 |
-| INL beside it, worst of 20 samples (no row) | | model | 0.096 | 0.102 | 0.125 |
+| DNL over a 4,096-point ramp, worst of 20 samples | ≤ 0.25 LSB | model | 0.054 | 0.044 | 0.074 |
+| INL beside it, worst of 20 samples (no row) | | model | 0.059 | 0.046 | 0.074 |
 | logic bench failures | 0 | logic | 0 | | |
 | outputs unknown after reset | 0 | logic | 0 | | |
 | worst slack, slow and fast corners, 5 % derate | ≥ 0 ns | logic | 0.111 | | |
 | violations after detailed routing | 0 | logic | 0 | | |
-| VCM error at the first sampling edge (project row) | ±20 mV | circuit | -2.4 | 2.4 | 0.0 |
-| top-plate CM shift at the last decision (project row) | ±30 mV | circuit | -2.2 | -1.1 | -3.4 |
-| tracking error after a full-scale step (project row) | ≤ 0.1 mV | circuit | 0.002 | 0.018 | 0.002 |
-| DAC settling error 50 ns after a move (project row) | ≤ 0.2 mV | circuit | 0.042 | 0.038 | 0.048 |
+| model's transitions 0\|1, 14\|15, 15\|16, 16\|17 and 30\|31 against the transistors' (project row) | ≤ 0.3 mV | model and circuit | 0.037 | | |
+| VCM error at the first sampling edge (project row) | ±20 mV | circuit | -2.4 | 3.5 | -0.4 |
+| top-plate CM shift at the last decision (project row) | ±30 mV | circuit | -2.1 | -1.0 | -3.3 |
+| DAC settling error 50 ns after a move (project row) | ≤ 0.2 mV | circuit | 0.041 | 0.037 | 0.047 |
 | code change with trim_p = 8 at code 17 (project row) | ≤ -1 | circuit | -1 | -1 | -2 |
 | code change with trim_n = 8 at code 14 (project row) | ≥ 1 | circuit | 1 | 1 | 2 |
 | the same on the model (project rows) | ≤ -1, ≥ 1 | model | -1, 1 | -1, 1 | -2, 1 |
 | exact codes at a 0.05 ns maximum step (project row) | 3 of 3 | circuit | 3 | 3 | 3 |
-| spread of the 8-unit top-plate step (project row) | ≤ 2 % | circuit | 1.37 | 1.26 | 1.50 |
-| DNL at tt without mismatch (project row) | ≤ 0.25 LSB | model | 0.099 | | |
+| spread of the 8-unit top-plate step (project row) | ≤ 2 % | circuit | 1.35 | 1.25 | 1.47 |
+| DNL at tt without mismatch (project row) | ≤ 0.25 LSB | model | 0.045 | | |
 | exact codes 0, 31 and 3 on the delivered netlist `spice/joisar.spice` (project row) | 3 of 3 | circuit and gate netlist | 3 | | |
 | exact codes 26, 20 and 13 on the delivered netlist (project row) | 3 of 3 | circuit and gate netlist | 3 | | |
-| vddd current of the delivered netlist in power-down, clock running (no row, `make side-runs`) | | circuit and gate netlist | | | 13,072 nA |
-| LSB measured in the convert bench (no row) | 8 mV | circuit | 7.97 | 8.01 | 7.93 |
-| trim search residual, worst of 5 samples (project row `cal_residual`) | ≤ 1.5 mV | circuit | 0.44 | 0.56 | 0.69 |
-| the same, worst of 20 samples outside CI (`make cal-samples`) | ≤ 1.5 mV | circuit | 0.94 | 0.69 | 1.44 |
+| vddd current of the delivered netlist in power-down, clock running (no row, `make side-runs` on 2026-12-22, comparator extracted and the other blocks schematic) | | circuit and gate netlist | | | 13,072 nA |
+| LSB measured in the convert bench (no row) | 8 mV | circuit | 7.94 | 7.98 | 7.90 |
+| trim search residual, worst of 5 samples (project row `cal_residual`) | ≤ 1.5 mV | circuit | 0.56 | 0.44 | 1.44 |
+| the same, worst of 20 samples outside CI (`make cal-samples`) | ≤ 1.5 mV | circuit | CALTT | CALSS | CALFF |
 | trim search residual at tt without mismatch (project row) | ≤ 1.5 mV | circuit | 0.062 | | |
 | plates' difference at the search's first comparison (project row) | ≤ 0.1 mV | circuit | | 0.005 | |
 | search length from the first edge after release (project row) | ≤ 64 cycles | circuit and logic | 34 | | |
 | search code with 128 mV against 0 mV at the hold (project row) | 0 codes | circuit | 0 | 0 | 0 |
 | model's noiseless search code against the transistors' (project row) | ≤ 1 code | model and circuit | 0 | 0 | 0 |
-| worst residual of 1,000 searches with noise, worst of 20 samples (project row) | ≤ 1.5 mV | model | 1.12 | 0.96 | 1.38 |
+| worst residual of 1,000 searches with noise, worst of 20 samples (project row) | ≤ 1.5 mV | model | 0.99 | 1.02 | 1.43 |
 
-The drawn comparator passes its own configuration, `signoff/joisar_comparator.toml`:
-no DRC error in the kit's KLayout deck or Magic's full rules, an LVS match, a
-capacitance-only extraction, 1,615 um² and 253 fF of extracted wiring.
+Each drawn leaf passes its own configuration: no DRC error in the kit's
+KLayout deck or Magic's full rules, an LVS match and a capacitance-only
+extraction. The comparator (`signoff/joisar_comparator.toml`) is 1,615 um²
+with 253 fF of extracted wiring, the DAC half (`signoff/joisar_cdac.toml`)
+3,184 um² with 191.5 fF, and the sampling switch
+(`signoff/joisar_bootstrap.toml`) 274 um² with 40.6 fF. The DAC half's
+array puts 10.3 fF of its top plate on ground and couples it to each group
+in the group's proportion within 1.5 %.
 
-Every figure above comes from one `.ci/run` on a clean clone on 2026-12-22,
-which ran `signoff run` whole on both configurations, except the two rows
-marked as outside CI, which name their own runs. The comparator is
-simulated from its extracted layout (capacitance only) in every row, so the
-offset, trim, noise and decision-time rows are on the extracted layout, as
-the specification asks. The bootstrap switches, the DAC halves and the CM
-generator are not drawn yet. They are simulated from their schematics with
-junction areas from the kit's symbols and estimated wire loads on the top
-plates and VCM, so the whole-circuit rows mix the extracted comparator with
-those schematics. The noise figure is an estimate from `.noise`, because
-ngspice has no periodic noise analysis and its devices are silent in
-transient. The model's parameters come from block simulations in the same
-run, at the same corner and mismatch sample. Both configurations end in
-SIGNOFF PASS, and `signoff/pending` lists no open row, only the two leaves
-still to be drawn.
+Every figure above comes from one `.ci/run` on a clean clone on 2026-12-23
+(commit bfbc476), which ran `signoff run` whole on all four
+configurations, except the rows that name their own runs. The comparator,
+the DAC halves and the sampling switches, the top-plate short among them,
+are simulated from their extracted layouts (capacitance only) in every
+row. The CM generator is not drawn yet and is simulated from its
+schematic, with junction areas from the kit's symbols, and the wiring
+between the blocks is an estimate in `spice/joisar_core.spice` (5 fF on
+each top plate, 15 fF on VCM). signoff labels the whole-circuit rows "met
+on the schematic" for that one schematic. The noise figure is an estimate
+from `.noise`, because ngspice has no periodic noise analysis and its
+devices are silent in transient. The model's parameters come from block
+simulations in the same run, at the same corner and mismatch sample. All
+four configurations end in SIGNOFF PASS, and `signoff/pending` lists no
+open row, only the CM generator, the core and the macro, still to be drawn.
 
-Five planted faults are caught in that run: group 1 of the DAC's N half on
-the P half's controls (`codes_typical`), a unit of the DAC drawn on the
-wrong group, which moves the model's DNL to 2 LSB (`model_dnl_typical`), a
-trim unit on the wrong node in the comparator's layout (LVS), a SAR bit
-stored one cycle late (`logic_bench`), and the search's trial code put on
-the bank of the other sign (`cal_residual_typical`).
+The trim search has the least margin. With the drawn short the shorted
+plates sit 17 to 21 mV below a conversion's common mode, against 14 to
+16 mV on the schematic, and the worst of 5 transistor samples at ff_hot is
+1.44 mV against 0.69 mV on the schematic views; the model's worst over
+20,000 searches at ff_hot is 1.43 mV. Both still meet 1.5 mV.
 
-The last clean-clone `.ci/run` took 1,098 s on eight cores, within the aim
-of 30 minutes: the `spec` check of `signoff/joisar.toml` took 898 s and
-its planted faults 93 s; the two runs before it took 1,226 and 1,145 s. In
-the 1,226 s run the longest were the two macro decks (484 s each at tt),
-the `agree` and `fine_step` decks (about 215 s a corner), the 17 `cal`
-runs (88 to 118 s each) and the 60 `model` runs (26 to 36 s each). Nearly
-the same sources had taken 2,589 and 2,704 s on an earlier machine of the
-same kind whose runs were each about 2.4 times as slow (Design failures,
-"CI over its half-hour aim").
+Seven planted faults are caught in that run: group 1 of the DAC's N half
+on the P half's controls (`codes_typical`), a unit of the drawn DAC on the
+wrong group's bottom plate, which moves the model's DNL to 2.02 LSB
+(`model_dnl_typical`) and which the DAC's LVS refuses, the same slip in the
+DAC's schematic (LVS), a trim unit on the wrong node in the comparator's
+layout (LVS), a SAR bit stored one cycle late (`logic_bench`), and the
+search's trial code put on the bank of the other sign
+(`cal_residual_typical`).
+
+That clean-clone `.ci/run` took 1,511 s on eight cores, within the aim of
+30 minutes. The `spec` check of `signoff/joisar.toml` took 1,255 s and its
+planted faults 108 s, while the DAC half's configuration took 463 s and the
+switch's 256 s beside it. The longest runs were the three `agree` runs
+(about 570 s each), the two macro decks (about 490 s), the `convert` runs
+(about 300 s a corner), `fine_step` and `transitions` (about 245 s), the
+17 `cal` runs (110 to 140 s), the 60 `cdac` runs (about 58 s) and the 61
+`model` runs (about 35 s). The first clean-clone run with the drawn leaves took 2,105 s
+(Design failures, "CI over its half-hour aim with the drawn leaves").
 
 The model, `model/joisar.sv`, runs in Icarus Verilog and in Verilator with
 `--timing`, and both give the same codes from one seed. Its use is in the
