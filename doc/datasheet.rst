@@ -510,14 +510,16 @@ that difference.
 
 The table gives the mid-scale transition's distance from zero after a
 search, with the found code on the pins, over 20 mismatch samples at each
-corner. It comes from the ``signoff sim`` command of ``make cal-samples``,
-run with ``-j 5`` on 2026-12-22 on the design of this release, with the
-comparator from its extracted layout and the other blocks as schematics.
-Each run is the ``cal`` deck: a search with 128 mV at its sampling edge,
-the code driven on the pins, then five conversions that bisect the 15 to 16
-transition from ±2 mV to a 0.125 mV bracket, whose centre is printed. The
-transistors are silent in transient, so these runs show the mechanism
-without noise. The model row gives the statistics with noise.
+corner. It comes from ``signoff sim signoff/joisar.toml cal --samples 20
+-j 7`` (the command of ``make cal-samples``), run on 2026-12-23 on the
+drawn signal path at commit bfbc476's circuits: the comparator, the DAC
+halves and the switches, the short among them, from their extracted
+layouts and the CM generator as its schematic. Each run is the ``cal``
+deck: a search with 128 mV at its sampling edge, the code driven on the
+pins, then five conversions that bisect the 15 to 16 transition from ±2 mV
+to a 0.125 mV bracket, whose centre is printed. The transistors are silent
+in transient, so these runs show the mechanism without noise. The model
+row gives the statistics with noise.
 
 .. list-table::
    :header-rows: 1
@@ -529,34 +531,36 @@ without noise. The model row gives the statistics with noise.
      - Codes found
      - Samples over 1.5 mV
    * - tt
+     - 1.06
      - 0.94
-     - 0.69
-     - 0.38
-     - -3 to +3 (9 positive, 4 negative, 7 zero)
+     - 0.50
+     - -3 to +3 (9 positive, 10 negative, 1 zero)
      - 0
    * - ss_cold
-     - 0.69
-     - 0.56
-     - 0.25
-     - -4 to +4 (8 positive, 5 negative, 7 zero)
+     - 0.81
+     - 0.81
+     - 0.31
+     - -4 to +4 (9 positive, 11 negative)
      - 0
    * - ff_hot
+     - 1.69
      - 1.44
-     - 1.06
-     - 0.44
-     - -3 to +3 (9 positive, 4 negative, 7 zero)
-     - 0
+     - 0.88
+     - -2 to +3 (9 positive, 8 negative, 3 zero)
+     - 1 (sample 18)
 
-Every sample meets the 1.5 mV limit, but ff_hot sample 8 comes within
-0.06 mV of it, and four samples lie beyond half a step. The search trims
-the comparator on the shorted plates, so it cannot see what differs in a
-conversion. The sampling switches' pedestal mismatch is one part: it puts
--0.36 mV on the held difference of ff_hot sample 8 and spans -0.36 to
-+0.38 mV over the 60 samples (read from the same runs' top plates). The
-rest, up to about 0.4 mV in ff_hot sample 18, whose pedestal is 0.01 mV,
-comes from the shift of the trip point between the search's common mode,
-about 15 mV lower, and that of a conversion, and from the half units'
-own mismatch. These two were not separated.
+ff_hot sample 18 misses the 1.5 mV limit with 1.69 mV, and eight of the 20
+ff_hot samples leave more than 1.1 mV, every one with the transition above
+zero. On the schematic views of 2026-12-22 the same command gave 0.94,
+0.69 and 1.44 mV at the three corners, with no miss. The search trims the
+comparator on the shorted plates, whose common mode the drawn short now
+puts 21 mV below a conversion's at ff_hot, and the trip point moves with
+the common mode, so the residual grows one way. The sampling switches'
+pedestal mismatch (-0.36 to +0.38 mV over the 60 samples of the earlier
+run) and the half units' own mismatch add to it, and these parts were not
+separated. The fix is the one planned for the search's common mode: the
+short closes while both switches still track, so its boost charge comes
+from the sources. Until then the miss stands in ``signoff/pending``.
 
 In the clean-clone CI run named under Performance, on the drawn signal
 path, the ``cal`` row over its five fixed-seed samples gave a worst

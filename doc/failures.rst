@@ -661,3 +661,21 @@ took 2,105 s, 1,863 s of it in the ``spec`` check of
   start as soon as their layouts are drawn, while the flow runs, and the
   ``transitions`` and ``tracking`` rows come next to the macro rows in
   ``signoff/joisar.toml``, so their runs start with the long ones.
+
+Trim search over 1.5 mV at ff_hot with the drawn short
+------------------------------------------------------
+
+With the drawn switches, ``make cal-samples`` on 2026-12-23 left 1.69 mV
+in ff_hot sample 18 after the search, against 1.5 mV, and eight of the 20
+ff_hot samples over 1.1 mV, all with the transition above zero. The CI
+row's five samples gave 1.44 mV at worst, against 0.69 mV on the
+schematic views.
+
+- Cause: the short's boost capacitor charges from the held ``top_p`` as
+  it closes, and on the drawn switch that moves the shorted plates' common
+  mode down by 21 mV at ff_hot, against 14 to 16 mV on the schematic. The
+  trip point follows the input pair's common mode, so the code found on
+  the shorted plates is off in a conversion, one way, by a part of a step.
+- Fix: not made yet. The short is to close while both sampling switches
+  still track, so that its charge comes from the sources. The miss stands
+  in ``signoff/pending`` until then.

@@ -97,7 +97,7 @@ Icarus or its gate netlist from the flow.
 | vddd current of the delivered netlist in power-down, clock running (no row, `make side-runs` on 2026-12-22, comparator extracted and the other blocks schematic) | | circuit and gate netlist | | | 13,072 nA |
 | LSB measured in the convert bench (no row) | 8 mV | circuit | 7.94 | 7.98 | 7.90 |
 | trim search residual, worst of 5 samples (project row `cal_residual`) | ≤ 1.5 mV | circuit | 0.56 | 0.44 | 1.44 |
-| the same, worst of 20 samples outside CI (`make cal-samples`) | ≤ 1.5 mV | circuit | CALTT | CALSS | CALFF |
+| the same, worst of 20 samples outside CI (`make cal-samples`, 2026-12-23, a miss at ff_hot) | ≤ 1.5 mV | circuit | 1.06 | 0.81 | 1.69 |
 | trim search residual at tt without mismatch (project row) | ≤ 1.5 mV | circuit | 0.062 | | |
 | plates' difference at the search's first comparison (project row) | ≤ 0.1 mV | circuit | | 0.005 | |
 | search length from the first edge after release (project row) | ≤ 64 cycles | circuit and logic | 34 | | |
@@ -127,14 +127,18 @@ on the schematic" for that one schematic. The noise figure is an estimate
 from `.noise`, because ngspice has no periodic noise analysis and its
 devices are silent in transient. The model's parameters come from block
 simulations in the same run, at the same corner and mismatch sample. All
-four configurations end in SIGNOFF PASS, and `signoff/pending` lists no
-open row, only the CM generator, the core and the macro, still to be drawn.
+four configurations end in SIGNOFF PASS. `signoff/pending` lists no open
+row of a configuration; it holds the miss of the 20-sample trim search
+outside CI (below) and the CM generator, the core and the macro, still to
+be drawn.
 
 The trim search has the least margin. With the drawn short the shorted
 plates sit 17 to 21 mV below a conversion's common mode, against 14 to
 16 mV on the schematic, and the worst of 5 transistor samples at ff_hot is
 1.44 mV against 0.69 mV on the schematic views; the model's worst over
-20,000 searches at ff_hot is 1.43 mV. Both still meet 1.5 mV.
+20,000 searches at ff_hot is 1.43 mV. Both still meet 1.5 mV, but over 20
+samples outside CI (`make cal-samples` on 2026-12-23) ff_hot sample 18
+leaves 1.69 mV, a miss that stands in `signoff/pending`.
 
 Seven planted faults are caught in that run: group 1 of the DAC's N half
 on the P half's controls (`codes_typical`), a unit of the drawn DAC on the
