@@ -187,7 +187,7 @@ parts not built yet.
 | command | what it does |
 | --- | --- |
 | `make` | builds every view from source (xschem netlists, the drawn leaves' GDS from Magic, the compiled logic, the gate netlist from the flow) and runs the typical whole-circuit conversion, printing its codes |
-| `make -j4 test` | what CI runs: the views and the unit tests of the measurement scripts side by side, then `signoff run` on every configuration in `signoff/`, side by side |
+| `make -j4 test` | what CI runs: the unit tests of the measurement scripts beside the views, and `signoff run` on every configuration in `signoff/` side by side, the leaves' configurations while the flow runs and `joisar.toml` after it |
 | `make layout` | draws the comparator, the DAC half and the sampling switch with the scripts in `layout/` into `build/layout/` |
 | `make flow` | runs `flow/run.sh`, the stock OpenROAD flow on `joisar_sar`, into `build/flow/` and writes its gate netlist as SPICE |
 | `make layout-plot` | redraws the three layout PNGs in `doc/` from those GDS files |
