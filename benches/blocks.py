@@ -43,10 +43,11 @@ def inlined(path):
     return lines
 
 
-def run_deck(folder, name, deck, environment, header=None, parameters=None):
+def run_deck(folder, name, deck, environment, header=None, parameters=None, sections=None):
     """Runs a project deck with the corner's header and netlist in front; returns its log.
 
-    Each of `parameters` replaces the value of a .param line of the deck that sets it alone.
+    Each of `parameters` replaces the value of a .param line of the deck that sets it alone,
+    and each of `sections` puts its lines after the one comment line of the deck that names it.
     """
     lines = inlined(deck)
     for parameter, value in (parameters or {}).items():
@@ -55,6 +56,11 @@ def run_deck(folder, name, deck, environment, header=None, parameters=None):
         if len(found) != 1:
             raise BlockError(f"{deck} sets {parameter} on {len(found)} lines of its own")
         lines[found[0]] = f".param {parameter}={value}"
+    for marker, added in (sections or {}).items():
+        found = [index for index, line in enumerate(lines) if line.strip() == marker]
+        if len(found) != 1:
+            raise BlockError(f"{deck} has {len(found)} lines '{marker}'")
+        lines[found[0] + 1:found[0] + 1] = added
     header = header or environment["header"]
     text = "\n".join([lines[0], f".include {header}", f".include {environment['netlist']}", *lines[1:]])
     try:

@@ -8,7 +8,6 @@ from pathlib import Path
 
 import blocks
 import conversions
-import trim
 
 DECK = blocks.BENCHES / "cdac.sp"
 GROUPS = (3, 2, 1, 0)          # moved after bits 4, 3, 2 and 1
@@ -96,16 +95,6 @@ def figures(table):
     return summary(transitions(table))
 
 
-def deck_text(environment):
-    lines = blocks.inlined(DECK)
-    marker = [index for index, line in enumerate(lines) if line.strip() == "* GROUP MOVES"]
-    if len(marker) != 1:
-        raise blocks.BlockError(f"{DECK} has {len(marker)} group-move sections")
-    lines[marker[0] + 1:marker[0] + 1] = sources()
-    lines[1:1] = [f".include {environment['header']}", f".include {environment['netlist']}"]
-    return "\n".join(lines) + "\n"
-
-
 def main():
     try:
         environment = blocks.environment_from(os.environ)
@@ -114,11 +103,11 @@ def main():
         print(f"cdac: environment not set: {error}", file=sys.stderr)
         return 2
     try:
-        log = trim.run_ngspice(folder, "cdac", deck_text(environment))
+        log = blocks.run_deck(folder, "cdac", DECK, environment, sections={"* GROUP MOVES": sources()})
         if not re.search(r"(?m)^cdac done\s*$", log):
             raise blocks.BlockError("the deck did not finish")
         found = figures(conversions.read_table(folder / "cdac.txt"))
-    except (trim.TrimError, blocks.BlockError, conversions.WaveError) as error:
+    except (blocks.BlockError, conversions.WaveError) as error:
         print(f"cdac: {error}", file=sys.stderr)
         return 1
     for name, value in found.items():

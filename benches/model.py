@@ -110,21 +110,34 @@ def transitions_mv(folder, parameters, codes, program=None):
     if not distinct:
         raise ModelError("no search code")
     program = program or compile_runner(folder)
-    brackets = {code: [-BRACKET_MV, BRACKET_MV] for code in distinct}
 
     def upper(levels):
         lines = [conversion_line(*differential(level, *trims(code))) for code, level in levels]
         return [found >= MIDSCALE for found in run_lines(folder, program, parameters, lines, 1, noiseless=True)]
 
-    ends = [(code, end) for code in distinct for end in brackets[code]]
-    for (code, end), high in zip(ends, upper(ends), strict=True):
-        if high != (end > 0):
-            raise ModelError(f"the 15 to 16 transition with code {code:+d} lies beyond ±{BRACKET_MV:g} mV")
-    for _ in range(math.ceil(math.log2(2 * BRACKET_MV / RESOLUTION_MV))):
-        middles = [(code, sum(brackets[code]) / 2) for code in distinct]
-        for (code, middle), high in zip(middles, upper(middles), strict=True):
-            brackets[code][1 if high else 0] = middle
-    return {code: sum(bracket) / 2 for code, bracket in brackets.items()}
+    def beyond(code):
+        return ModelError(f"the 15 to 16 transition with code {code:+d} lies beyond ±{BRACKET_MV:g} mV")
+
+    return bisected({code: [-BRACKET_MV, BRACKET_MV] for code in distinct}, upper, RESOLUTION_MV, beyond)
+
+
+def bisected(brackets, above, resolution_mv, beyond):
+    """{key: transition in mV} from brackets {key: [low, high]} halved to under resolution_mv.
+
+    above([(key, mV), ...]) tells for each input whether its code lies above the key's
+    transition, and each round asks it once for every bracket. beyond(key) is the error
+    raised when a bracket's ends do not hold its transition.
+    """
+    ends = [(key, end) for key, bracket in brackets.items() for end in bracket]
+    for (key, end), high in zip(ends, above(ends), strict=True):
+        if high != (end == brackets[key][1]):
+            raise beyond(key)
+    widest = max(high - low for low, high in brackets.values())
+    for _ in range(math.ceil(math.log2(widest / resolution_mv))):
+        middles = [(key, sum(bracket) / 2) for key, bracket in brackets.items()]
+        for (key, middle), high in zip(middles, above(middles), strict=True):
+            brackets[key][1 if high else 0] = middle
+    return {key: sum(bracket) / 2 for key, bracket in brackets.items()}
 
 
 def worst_residual(codes, transitions):

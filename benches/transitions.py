@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Transitions bench: five code transitions on the transistors and on the model, at one corner."""
 
-import math
 import os
 import re
 import sys
@@ -48,16 +47,11 @@ def model_transitions(folder, parameters, program=None):
         codes = model.run_lines(folder, program, parameters, lines, 1, noiseless=True, tag="transitions")
         return [code > lower for (lower, _), code in zip(levels, codes, strict=True)]
 
-    ends = [(lower, end) for lower in LOWER_CODES for end in brackets[lower]]
-    for (lower, end), high in zip(ends, above(ends), strict=True):
-        if high != (end > ideal_mv(lower)):
-            raise TransitionError(f"the model's {name(lower)} transition lies beyond ±{MODEL_SPAN_MV:g} mV"
-                                  f" of {ideal_mv(lower):+g} mV")
-    for _ in range(math.ceil(math.log2(2 * MODEL_SPAN_MV / MODEL_RESOLUTION_MV))):
-        middles = [(lower, sum(brackets[lower]) / 2) for lower in LOWER_CODES]
-        for (lower, middle), high in zip(middles, above(middles), strict=True):
-            brackets[lower][1 if high else 0] = middle
-    return {lower: sum(bracket) / 2 for lower, bracket in brackets.items()}
+    def beyond(lower):
+        return TransitionError(f"the model's {name(lower)} transition lies beyond ±{MODEL_SPAN_MV:g} mV"
+                               f" of {ideal_mv(lower):+g} mV")
+
+    return model.bisected(brackets, above, MODEL_RESOLUTION_MV, beyond)
 
 
 # TRANSISTORS

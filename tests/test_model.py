@@ -146,3 +146,19 @@ def test_verilator_gives_the_icarus_codes(tmp_path):
                           f"+inputs={tmp_path / 'model_inputs.txt'}", f"+codes={codes}"], capture_output=True, text=True)
     assert run.returncode == 0, run.stdout + run.stderr
     assert [int(line) for line in codes.read_text().split()] == icarus
+
+
+def test_bisection_of_several_brackets():
+    truth = {"a": 0.3, "b": -1.7}
+    calls = []
+
+    def above(levels):
+        calls.append(len(levels))
+        return [level > truth[key] for key, level in levels]
+
+    found = model.bisected({"a": [-2.0, 2.0], "b": [-3.0, 1.0]}, above, 0.001, KeyError)
+    assert found["a"] == pytest.approx(0.3, abs=0.001)
+    assert found["b"] == pytest.approx(-1.7, abs=0.001)
+    assert calls[0] == 4 and set(calls[1:]) == {2}
+    with pytest.raises(KeyError):
+        model.bisected({"a": [0.5, 2.0]}, above, 0.001, KeyError)
