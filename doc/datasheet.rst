@@ -287,7 +287,8 @@ Ports
      - one clock cycle high requests a trim search, synchronous to ``clk``
    * - ``pd``
      - in
-     - high: power-down, no static current on ``vdda``
+     - high: power-down, no static current on ``vdda``. Hold high while
+       ``vdda`` and ``vddd`` come up, since it is the logic's only reset.
    * - ``trim_p[3:0]``, ``trim_n[3:0]``
      - in
      - binary codes of the trim banks, static during conversions
@@ -345,7 +346,8 @@ Power-down and wake-up
 While ``pd`` is high the divider and the buffer bias are cut, VCM is pulled
 to ``vssa``, the sampling switches are off, the comparator is held in
 precharge, and every DAC group sits on VCM. The logic is held in reset and
-``valid`` stays low.
+``valid`` stays low. After a power-up with ``pd`` low the logic can wait
+with ``cal_busy`` high and take no ``start`` until ``pd`` is pulsed.
 
 On ``vddd`` the delivered macro draws 13,072 nA in power-down at ff_hot
 (vdda 1.98 V, 85 C), with the clock and ``start`` still running, against
@@ -427,7 +429,8 @@ pins remain the one way to set the banks in a conversion.
 
 A receiver calibrates at power-up as follows:
 
-1. Release ``pd`` with the clock running.
+1. Hold ``pd`` high while the supplies come up, then release it with the
+   clock running.
 2. Raise ``cal`` for one cycle, on any edge from the first after release.
 3. Wait for ``valid`` with ``cal_busy`` high, and store ``data`` as a
    5-bit two's complement number.

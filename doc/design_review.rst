@@ -326,6 +326,12 @@ decks of each block in its conversion context. These cases came out of it.
      - The logic bench counts five ``comp_clk`` pulses in every
        conversion; ``macro_codes`` and ``macro_codes_second`` on the
        gate netlist.
+   * - 7
+     - Powered up with ``pd`` low, the logic can wait to hold a search
+       while ``sample`` stays low.
+     - no conversion until ``pd`` is pulsed
+     - The datasheet asks for ``pd`` high while the supplies come up.
+     - No test; a datasheet requirement.
 
 Review of the trim search plan
 ------------------------------
